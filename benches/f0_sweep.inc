@@ -1,0 +1,45 @@
+* ==============================================================================
+* f0_sweep.inc  f0, Q and DC gain at nine temperatures
+* ==============================================================================
+* Needs a deck with the filter output on vout, its AC source at 1 V, and the
+* variable qname, the name under which Q is printed at each temperature.
+
+.control
+* accumulators live in the constant plot, so every ac plot sees them
+setplot const
+let f0list = vector(9)
+let index  = 0
+let f0nom  = 0
+let qnom   = 0
+
+foreach celsius -40 -20 0 27 45 65 85 105 125
+  option temp=$celsius
+  ac dec 100 100 10meg
+
+  * f0 at -90 degrees, Q as |H(f0)|/|H(DC)|
+  meas ac fcross when vp(vout)=-1.5707963 cross=1
+  meas ac hdc    find vm(vout) at=100
+  meas ac hpeak  find vm(vout) at=fcross
+  let q      = hpeak/hdc
+  let gaindb = 20*log10(hdc)
+  let fkhz   = fcross/1000
+  echo "f0_khz = $&fkhz"
+  echo "$qname = $&q"
+  echo "dc_gain_db = $&gaindb"
+
+  let f0list[index] = fcross
+  if $celsius = 27
+    let f0nom = fcross
+    let qnom  = q
+  end
+  let index = index + 1
+end
+
+* TC_eff over the whole span
+let span   = vecmax(f0list) - vecmin(f0list)
+let tcppm  = 1e6*span/(f0nom*165)
+let nomkhz = f0nom/1000
+echo "f0_tc_ppm = $&tcppm"
+echo "f0_nom_khz = $&nomkhz"
+echo "q_nom = $&qnom"
+.endc

@@ -1,0 +1,89 @@
+supply-ramp start-up of hopsack_biquad
+* ==============================================================================
+* startup.sp  bias settling after a 10 us supply ramp
+* ==============================================================================
+
+.include spice/hopsack_biquad.spice
+
+* supply ramp and sources
+* The op that follows the transient takes the DC value, the transient the ramp.
+vdd     vdd     0  dc {vdd} pwl(0 0 10u {vdd})
+vsig    sig     0  dc 0.4
+rsig    sig     vin   1k
+vref    cmref   0  dc 0.4
+rcm     cmref   vcm   5k
+
+* device under test and its load
+xdut    vdd 0 vin vcm vout  hopsack_biquad
+cload   vout    0  2p
+
+* running state, a guess for the op that follows the transient
+.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd-0.93}
+.nodeset v(xdut.xref.pg)={vdd-1.08} v(xdut.xref.pc)={vdd-1.19}
+.nodeset v(xdut.xref.n1)=0.55 v(xdut.xref.ns)=0.07
+
+.control
+* results live in the constant plot, so the op after the transient sees them
+setplot const
+let early   = vector(4)
+let late    = vector(4)
+let running = vector(4)
+let iddua    = 0
+let injectna = 0
+let irefua   = 0
+
+save i(vdd) @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm1.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xgm2.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xgm3.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xinj.msky130_fd_pr__nfet_01v8[id]
+tran 20n 200u
+
+* currents 20 us after the ramp and at the end
+meas tran iref_early  find @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id]  at=30u
+meas tran iref_late   find @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id]  at=200u
+meas tran tail1_early find @m.xdut.xgm1.xtail1.msky130_fd_pr__pfet_01v8[id] at=30u
+meas tran tail1_late  find @m.xdut.xgm1.xtail1.msky130_fd_pr__pfet_01v8[id] at=200u
+meas tran tail2_early find @m.xdut.xgm2.xtail1.msky130_fd_pr__pfet_01v8[id] at=30u
+meas tran tail2_late  find @m.xdut.xgm2.xtail1.msky130_fd_pr__pfet_01v8[id] at=200u
+meas tran tail3_early find @m.xdut.xgm3.xtail1.msky130_fd_pr__pfet_01v8[id] at=30u
+meas tran tail3_late  find @m.xdut.xgm3.xtail1.msky130_fd_pr__pfet_01v8[id] at=200u
+meas tran inject_late find @m.xdut.xref.xinj.msky130_fd_pr__nfet_01v8[id] at=200u
+meas tran idd_avg     avg  i(vdd)       from=180u to=200u
+let iddua    = -1e6*idd_avg
+let injectna = 1e9*abs(inject_late)
+let irefua   = 1e6*abs(iref_late)
+
+let early[0] = abs(iref_early)
+let early[1] = abs(tail1_early)
+let early[2] = abs(tail2_early)
+let early[3] = abs(tail3_early)
+let late[0]  = abs(iref_late)
+let late[1]  = abs(tail1_late)
+let late[2]  = abs(tail2_late)
+let late[3]  = abs(tail3_late)
+
+* running operating point from the nodesets
+op
+let running[0] = abs(@m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id])
+let running[1] = abs(@m.xdut.xgm1.xtail1.msky130_fd_pr__pfet_01v8[id])
+let running[2] = abs(@m.xdut.xgm2.xtail1.msky130_fd_pr__pfet_01v8[id])
+let running[3] = abs(@m.xdut.xgm3.xtail1.msky130_fd_pr__pfet_01v8[id])
+
+* A current under 100 nA in either run is a dead bias chain, read as 100 %.
+let settle = 100
+let drift  = 100
+if vecmin(late) > 1e-7
+  if vecmin(running) > 1e-7
+    let settle = 100*vecmax(abs(early/late - 1))
+    let drift  = 100*vecmax(abs(late/running - 1))
+    if drift > 10
+      let settle = 100
+    end
+  end
+end
+
+echo "bias_settle_pct = $&settle"
+echo "running_error_pct = $&drift"
+echo "idd_ua = $&iddua"
+echo "startup_na = $&injectna"
+echo "iref_final_ua = $&irefua"
+.endc
+
+.end

@@ -1,0 +1,61 @@
+* ==============================================================================
+* bias_mirror.spice  tail bias from nbias with a common-source replica
+* ==============================================================================
+
+.subckt bias_mirror vdd vss vcm nbias pbias
+
+* ------------------------------------------------------------------------------
+* Tail replica
+* ------------------------------------------------------------------------------
+* Five units of the tail against seven in each transconductor, so the tails
+* carry 7/5 of the sink current.
+xtr1     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
+xtr2     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
+xtr3     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
+xtr4     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
+xtr5     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
+
+* ------------------------------------------------------------------------------
+* Replica pair device
+* ------------------------------------------------------------------------------
+* Six fingers of the pair device near the pair's density, gate on vcm, so csr
+* sits at the tails' common-source voltage. At ff and high temperature pbias
+* rises above csr less VDSAT and this device leaves saturation. The tails are
+* then far above their knee, and the gap costs about 0.3 % of tail current.
+xpr1     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr2     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr3     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr4     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr5     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr6     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+
+* ------------------------------------------------------------------------------
+* Cascode sink
+* ------------------------------------------------------------------------------
+* One copy of the nbias diode under a wide cascode in weak inversion, which
+* needs only about 60 mV above sx.
+xsink    sx     nbias  vss    vss    sky130_fd_pr__nfet_01v8 w=8     l=4    ad=2.32    as=2.32    pd=16.58   ps=16.58
+xcas     pbias  vcasc  sx     vss    sky130_fd_pr__nfet_01v8 w=64    l=1.5  ad=18.56   as=18.56   pd=128.6   ps=128.6
+
+* ------------------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------------------
+* Two nbias copies in series draw about half of I_ref through the PMOS mirror
+* into the vcasc diode, which holds sx between 0.2 and 0.35 V. The branch does
+* not depend on pbias, so the block has no zero-current state.
+xbn1     pd     nbias  bn     vss    sky130_fd_pr__nfet_01v8 w=8     l=4    ad=2.32    as=2.32    pd=16.58   ps=16.58
+xbn2     bn     nbias  vss    vss    sky130_fd_pr__nfet_01v8 w=8     l=4    ad=2.32    as=2.32    pd=16.58   ps=16.58
+xbp      pd     pd     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4     l=3    ad=1.16    as=1.16    pd=8.58    ps=8.58
+xbc      vcasc  pd     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4     l=3    ad=1.16    as=1.16    pd=8.58    ps=8.58
+xdc      vcasc  vcasc  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42  l=4    ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cw_csr   csr    vss    10f
+cw_sx    sx     vss    5f
+cw_bn    bn     vss    5f
+cw_pd    pd     vss    5f
+cw_vcasc vcasc  vss    5f
+
+.ends bias_mirror

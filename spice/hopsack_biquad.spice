@@ -1,0 +1,52 @@
+* ==============================================================================
+* hopsack_biquad.spice  second-order gm-C low-pass filter, top level
+* ==============================================================================
+
+.subckt hopsack_biquad vdd vss vin vcm vout
+
+* bias chain
+xref   vdd vss nbias            ptat_ref
+xbias  vdd vss vcm nbias pbias  bias_mirror
+
+* integrators and damping
+xgm1   vdd vss vin  vout n1   pbias  ota
+xgm2   vdd vss n1   vcm  vout pbias  ota
+xgm3   vdd vss vcm  vout vout pbias  ota
+
+* C1, 16 units of 1.25 pF
+* MIM top plate on the signal, bottom plate on vss to keep its larger
+* parasitic off the integrating node.
+xc1_1  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_2  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_3  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_4  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_5  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_6  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_7  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_8  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_9  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_10 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_11 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_12 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_13 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_14 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_15 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_16 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+
+* C2, 8 pF less the inputs and junctions on vout
+xc2_1  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc2_2  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc2_3  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc2_4  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc2_5  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc2_6  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+
+* estimated wire loads
+cw_n1    n1    vss  60f
+cw_vout  vout  vss  80f
+cw_nbias nbias vss  20f
+cw_pbias pbias vss  40f
+cw_vin   vin   vss  30f
+cw_vcm   vcm   vss  40f
+
+.ends hopsack_biquad

@@ -1,0 +1,111 @@
+* ==============================================================================
+* ptat_ref.spice  PTAT current reference with switched start-up
+* ==============================================================================
+
+.subckt ptat_ref vdd vss nbias
+
+* ------------------------------------------------------------------------------
+* Resistor mix
+* ------------------------------------------------------------------------------
+* Retune both lengths together to keep I_ref at 1.5 uA (tt, 27 C). More high_po
+* raises TC_ref. lgpo must stay above zero because the kit model rejects l = 0.
+
+.param lhpo = 25       $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
+.param lgpo = 324.8    $ res_generic_po length in um (w = 0.5, 109 ohm/um, +892 ppm/K)
+
+* ------------------------------------------------------------------------------
+* Weak-inversion pair, 1:8
+* ------------------------------------------------------------------------------
+
+xn1    n1     n1     vss    vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58   $ 100 um2 for a 0.36 mV pair offset, L = 4 against DIBL
+xn2a   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58   $ K units, same as xn1
+xn2b   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2c   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2d   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2e   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2f   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2g   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2h   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+
+* ------------------------------------------------------------------------------
+* Source resistor
+* ------------------------------------------------------------------------------
+
+xrh    ns     rm     vss    sky130_fd_pr__res_high_po     w=0.69  l={lhpo}   $ one segment, so its untempered head stays near 1% of R
+xrg    rm     vss           sky130_fd_pr__res_generic_po  w=0.5   l={lgpo}
+
+* ------------------------------------------------------------------------------
+* PMOS mirror
+* ------------------------------------------------------------------------------
+* Gate area here sets most of the TC_ref spread under mismatch.
+
+xp3a   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58   $ four units a branch, 800 um2 at 190 nA/sq
+xp3b   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp3c   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp3d   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp4a   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp4b   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp4c   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp4d   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp5a   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp5b   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp5c   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp5d   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+
+* Cascodes hold all three main drains at one voltage, so the copies do not
+* drift with the branch voltages over temperature. The drop across xrc sets
+* that voltage (about 0.1 V below the gates) and is all the headroom the
+* cascode costs.
+xc3    n1     pc     x3     vdd    sky130_fd_pr__pfet_01v8  w=40   l=1.5  ad=11.6   as=11.6   pd=80.58  ps=80.58   $ wide, so VSG stays below that of the main devices
+xc4    pg     pc     x4     vdd    sky130_fd_pr__pfet_01v8  w=40   l=1.5  ad=11.6   as=11.6   pd=80.58  ps=80.58
+xc5    nbias  pc     x5     vdd    sky130_fd_pr__pfet_01v8  w=40   l=1.5  ad=11.6   as=11.6   pd=80.58  ps=80.58
+xrc    pg     pc     vss    sky130_fd_pr__res_high_po     w=0.69  l=150    $ 71 kohm
+
+* ------------------------------------------------------------------------------
+* Output diode
+* ------------------------------------------------------------------------------
+
+xnb    nbias  nbias  vss    vss    sky130_fd_pr__nfet_01v8  w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58   $ fixed interface to bias_mirror
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* The pull-up stack has its gates on vss, so it sources 45 to 130 nA whatever
+* the state of the reference, with no reliance on leakage. xsense wins over it
+* once I_ref passes about a third of its final value (0.15 to 0.8 over every
+* corner and supply) and then holds su within a few tens of mV of vss.
+
+xpu1   pu1    vss    vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ stack of eight, 160 um in all
+xpu2   pu2    vss    pu1    vdd    sky130_fd_pr__pfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpu3   pu3    vss    pu2    vdd    sky130_fd_pr__pfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpu4   pu4    vss    pu3    vdd    sky130_fd_pr__pfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpu5   pu5    vss    pu4    vdd    sky130_fd_pr__pfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpu6   pu6    vss    pu5    vdd    sky130_fd_pr__pfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpu7   pu7    vss    pu6    vdd    sky130_fd_pr__pfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpu8   su     vss    pu7    vdd    sky130_fd_pr__pfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+xsense su     n1     vss    vss    sky130_fd_pr__nfet_01v8  w=4    l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 0.16 of xn1, so it beats the pull-up at every corner
+xinj   pg     su     vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=8    ad=0.145  as=0.145  pd=1.58   ps=1.58    $ 3 to 10 uA, charges the 11 pF on pg within a few us
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+cw_n1    n1    vss  20f
+cw_pg    pg    vss  20f
+cw_pc    pc    vss  15f
+cw_ns    ns    vss  10f
+cw_rm    rm    vss  5f
+cw_x3    x3    vss  5f
+cw_x4    x4    vss  5f
+cw_x5    x5    vss  5f
+cw_su    su    vss  3f
+cw_pu1   pu1   vss  1f
+cw_pu2   pu2   vss  1f
+cw_pu3   pu3   vss  1f
+cw_pu4   pu4   vss  1f
+cw_pu5   pu5   vss  1f
+cw_pu6   pu6   vss  1f
+cw_pu7   pu7   vss  1f
+
+.ends ptat_ref
