@@ -2,7 +2,10 @@
 * f0_sweep.inc  f0, Q and DC gain at nine temperatures
 * ==============================================================================
 * Needs a deck with the filter output on vout, its AC source at 1 V, and the
-* variable qname, the name under which Q is printed at each temperature.
+* variable qname, the name under which Q is printed at each temperature. With
+* the variable heads set, the head of the reference's high_po segment is given
+* the body's temperature coefficient, which the kit's model leaves out, and the
+* deck must define headtc1 and headtc2 with .csparam.
 
 .control
 * accumulators live in the constant plot, so every ac plot sees them
@@ -11,9 +14,16 @@ let f0list = vector(9)
 let index  = 0
 let f0nom  = 0
 let qnom   = 0
+if $?heads
+  let rhead0 = @r.xdut.xref.xrh.rhead[resistance]
+end
 
 foreach celsius -40 -20 0 27 45 65 85 105 125
   option temp=$celsius
+  if $?heads
+    let rhead = rhead0*(1 + headtc1*($celsius - 30) + headtc2*($celsius - 30)^2)
+    alter @r.xdut.xref.xrh.rhead[resistance] = $&rhead
+  end
   ac dec 100 100 10meg
 
   * f0 at -90 degrees, Q as |H(f0)|/|H(DC)|

@@ -1,0 +1,117 @@
+=======================================
+hopsack-biquad design failure notes
+=======================================
+
+Each note gives what failed while the filter was built, its cause and its fix.
+Figures are from the schematic.
+
+1. f0 at ff_hot above its range
+===============================
+
+f0 reaches 275 to 285 kHz at ff_hot against the 260 kHz limit, in every variant
+of ``runs/tuning``. At 27 C the res-low and cap-low corner alone moves f0 from
+198.1 to 266.9 kHz (+35 %). The reference current rises 16.8 % with the resistors
+and 1.7 % with the transistors, gm follows the current almost linearly in weak
+inversion, and the MIM capacitors fall 11 % with the 2 pF load fixed. The
+residual bow of gm over temperature then adds 4 to 6 %. With the nominal at its
+lowest allowed value (194 kHz) the corner alone reaches 261 kHz at 27 C, so the
+row is missed even with no bow at all. The plan's budget assumed a gm
+exponent of 0.6 to 0.95 and a resistor corner of 15 %. The pairs cannot run
+deeper in inversion at 1.62 V with a 0.4 V input. The row stays open.
+
+2. Bow of f0 over temperature
+=============================
+
+Under a tail current that is linear in temperature, gm of the pair sags in
+mid-range. The sweeps of ``runs/gztc`` give a peak-to-peak bow of 2.4 to 6.9 %,
+largest at 10 to 30 nA/sq. The required tail current is strongly concave
+(0.806, 1 and 1.156 of its 27 C value at -40, 27 and 125 C), while the PTAT
+reference over poly resistors is close to linear. The bow, not the slope, sets
+TC_eff at 231 to 332 ppm/C. A slope fix alone cannot go below about 230 ppm/C.
+Moving the pairs from 26 to 33 nA/sq trimmed it a little and brought the best
+resistor mix back inside its range. The stretch row of 100 ppm/C at tt stays
+missed.
+
+3. Effective mobility exponent of the fit
+=========================================
+
+Fitting the all-region model with one slope factor per temperature over 1 to
+300 nA/sq gives alpha_mu of -6.5 to -7.3. That is an effective value, and the
+model misses the kit's required coefficient by up to 430 ppm/K. In the kit's
+models the required coefficient changes strongly even in weak inversion (800 to
+2800 ppm/K over 3 to 100 nA/sq), which one slope factor cannot follow. The pair
+level is therefore taken from the ngspice gm sweeps, and the solver keeps its
+role for the plan and its tests.
+
+4. Zero-current state in the bias mirror
+========================================
+
+The cascode bias of the sink was first fed from PMOS copies on pbias. For one
+sizing an op found a zero-current state, because the loop gain through pbias
+was about 1. The cascode bias is now fed from series copies of the nbias device
+through a PMOS mirror, with no loop through pbias.
+
+5. Ratio drift of the sink
+==========================
+
+The sink device sat at 0.12 to 0.21 V of VDS while the reference's diode sits at
+0.6 V. Its ratio moved from 0.937 to 0.970 over temperature and Gm came out
+4.5 % low. A wider cascode raised the sink's drain to 0.20 to 0.35 V, and the
+7:5 tail ratio absorbs the remaining 2.7 %.
+
+6. Mismatch of a minimum-length diode
+=====================================
+
+A 0.42/0.15 cascode-bias diode held the sink's drain flat over temperature, but
+its VGS had a sigma of 47 mV. One of 30 samples gave -19 % of tail current. The
+diode is now 0.42/4 (sigma 3.9 mV), which costs a 2.7 % ratio rise over
+temperature instead of 1.8 %.
+
+7. Replica pair device out of saturation when hot
+=================================================
+
+At ff, 1.98 V and high temperature, pbias rises above the replica's source less
+its VDSAT, because tail VSG plus pair VSG is less than VDD less vcm. The tails
+are then far above their knee and their current errs by 0.3 %. It is left as
+it is and noted in the netlist.
+
+8. Spread of the reference coefficient under mismatch
+=====================================================
+
+Mirror devices of 30/4 in the reference gave a sigma of 37 ppm/K on TC_ref. The
+PMOS mirror dominated, so each branch now has four 20/10 units (800 um2), which
+gives 25.5 ppm/K.
+
+9. Start-up left on at high supply
+==================================
+
+With a sense ratio of 0.12, the injector stayed partly on (up to 130 nA) at
+1.98 V, -40 C and res high, and I_ref read 14 % high, because the pull-up
+current grows 2.7 times from 1.62 to 1.98 V. The sense device is now 0.16 of
+the diode unit. The injector releases at about a third of the final current.
+
+10. Drain voltage of the K device
+=================================
+
+The K device's drain follows VDD and the falling PMOS VSG, which adds 28 to
+92 ppm/K to TC_ref depending on the corner and gives a line sensitivity of 4 to
+8 %/V. An NMOS cascode does not fit at ss_cold and 1.62 V, and a longer device
+did not help in this kit. This is not fixed.
+
+11. Model bins of pfet_01v8
+===========================
+
+0.42/20 is a fatal model error at ss, 0.55/8 to 0.55/15 fails at ff, no bin
+exists above L = 20 um, and L = 2 um warns of a negative eta0 at ss. The
+reference uses stacked 0.5/20 devices and 1.5 um cascodes, each checked at tt,
+ss and ff.
+
+12. Testbench traps
+===================
+
+A control-loop variable named ``temp`` collides with ngspice's own option and
+stops the run, so the sweeps use ``celsius``. ``meas`` prints its result as
+``name = value``, which the sign-off command reads as a figure, so each figure
+has its own name, and the reference's bench reads vectors directly. Vectors
+made after an analysis belong to its plot and vanish from the next, so every
+accumulator is made in the constant plot first.

@@ -1,0 +1,119 @@
+=========================================
+hopsack-biquad design review of the plan
+=========================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases from the kit's model cards and a DC sweep of
+pfet_01v8. A second review of the plan later added cases S1 to S3. The
+table below gives each finding that held, its severity, the fix and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - pfet_01v8 needs 1.18 to 1.29 V of VSG at ss, -40 C for a pair at
+       moderate inversion, which leaves a tail at 1.62 V and a 0.4 V gate
+       with 40 mV or less.
+     - serious
+     - Pairs run at 15 to 30 nA/sq with wide weak-inversion tails, and the
+       headroom at ss, -40 C, 1.62 V is the first filter of every size.
+     - ``headroom`` bench and its project row (tail VSD with the input at
+       0.5 V, ss_cold).
+   * - R2
+     - The mobility exponent alone predicts a required tail coefficient
+       near 1/T at every level, so no level would match a reference below
+       1/T.
+     - serious
+     - The level is set from ngspice sweeps of gm of the real pair
+       geometry at the reference's current over -40 to 125 C at tt, ss
+       and ff, and the fitter carries a slope-factor coefficient.
+     - ``make gztc-runs`` (recorded under ``runs/gztc``), ``f0_tc`` and
+       ``f0_tc_typical`` rows.
+   * - R3
+     - The reference's coefficient is about 150 ppm/K below 1/T minus
+       TC_R, because the nfet's slope factor and body effect move the
+       resistor voltage.
+     - serious
+     - TC_ref is measured on the reference with its next stage over nine
+       temperatures at every corner, and the resistor mix is set from the
+       whole filter's f0 drift.
+     - ``ref`` bench and its project row on TC_ref.
+   * - R4
+     - A start-up sized by leakage takes tens of ms, and one held under
+       1.5 nA takes 16 to 30 us after the ramp.
+     - serious
+     - A switched start-up injects 50 nA or more until the reference
+       passes about half its current, then turns off.
+     - ``bias_startup`` row at every corner, project row on the start-up
+       branch current.
+   * - R5
+     - ``bias_settle_pct`` alone passes a dead reference and a start-up
+       that never releases, and the supply-current row is max-only.
+     - serious
+     - The startup bench also compares the settled currents with the
+       running operating point and prints 100 beyond 10 %, the start-up
+       branch current is its own figure, and idd has a lower bound at
+       every corner.
+     - Planted fault ``no_startup`` (must fail ``bias_startup``), project
+       rows on ``startup_na`` and ``idd_ua``.
+   * - R6
+     - At ff_hot the resistor and MIM corners raise f0 by 24 to 29 %, so
+       a nominal at the top of its window reaches 261 to 266 kHz.
+     - serious
+     - The nominal is centred at 196 to 198 kHz.
+     - ``f0_range`` and ``f0_nominal`` rows.
+   * - R7
+     - Tail VSD rises about 0.17 V over temperature while the bias diode's
+       falls, about 230 ppm/C of f0 with weak-inversion tails.
+     - serious
+     - The pbias diode is replica-biased through a copy of the pair device
+       with its gate at vcm, and the reference's mirror is cascoded.
+     - ``f0_tc`` row at every corner, ``ref`` bench.
+   * - R8
+     - A reference coefficient at either end of the range solves to a
+       level of 0 or infinity, and alpha_mu = -1 is flat.
+     - minor
+     - The solver refuses levels outside 0.01 to 1e4 and the degenerate
+       case.
+     - Unit tests of the solver.
+   * - R9
+     - Two pair inputs on vout add about 0.35 pF (f0 -1.7 %, Q +1.7 %),
+       and the high_po tc2 adds about 25 ppm/C of curvature.
+     - minor
+     - C2 is reduced by the input and junction capacitance of vout, and
+       tc2 has its own budget line.
+     - ``q_nominal`` and ``f0_tc_typical`` rows.
+   * - S1
+     - A 3-sigma offset of the reference pair (about 4 mV of its 54 mV)
+       raises TC_ref by about 250 ppm/K, which no run without mismatch
+       sees.
+     - serious
+     - The reference pair (100 um2 units) and mirror (800 um2 a branch)
+       are sized for mismatch, and f0 drift is measured on every mismatch
+       sample.
+     - Project row ``f0_tc_mismatch`` (``match`` bench, 30 samples,
+       mean plus 3 sigma at most 400 ppm/C).
+   * - S2
+     - The high_po heads carry no temperature coefficient in the kit's
+       model. Leaning on them hides up to 250 ppm/K of real drift.
+     - serious
+     - One long high_po segment keeps its head near 1 % of R.
+     - Project row ``f0_tc_heads`` (``ac_heads`` bench, the body's
+       coefficient applied to the head).
+
+The second review's case S3 (no level matches the reference) did not hold for
+this kit. The measured coefficient that holds gm flat runs from about 800 to
+2800 ppm/K between 3 and 100 nA/sq, and the reference reaches 2017 to
+2391 ppm/K, so the ranges overlap. The tool refuses a pair of measured ranges
+that do not overlap before any sizing. The slope left by the chosen level is
+part of the measured TC_eff of f0.
