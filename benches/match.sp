@@ -3,18 +3,7 @@ mismatch sample of hopsack_biquad
 * match.sp  offset and Q of one mismatch sample, and its f0 drift
 * ==============================================================================
 
-.include spice/hopsack_biquad.spice
-
-* supply and sources
-vdd     vdd     0  {vdd}
-vsig    sig     0  dc 0.4 ac 1
-rsig    sig     vin   1k
-vref    cmref   0  dc 0.4
-rcm     cmref   vcm   5k
-
-* device under test and its load
-xdut    vdd 0 vin vcm vout  hopsack_biquad
-cload   vout    0  2p
+.include benches/ac_fixture.inc
 
 .control
 * offset and Q at the corner temperature
