@@ -1,15 +1,9 @@
+transconductor testbench
 * ==============================================================================
 * ota.sp  testbench of the transconductor and its bias mirror
 * ==============================================================================
 
-.include ../spice/bias_mirror.spice
-.include ../spice/ota.spice
-
 .param vdd=1.8
-.param iref_27=1.5u
-.param iref_tc=2200e-6
-.csparam iref_27=iref_27
-.csparam iref_tc=iref_tc
 
 * ------------------------------------------------------------------------------
 * Supply and reference
@@ -18,13 +12,7 @@
 vsup    vdd     0       dc {vdd} pwl(0 0 10u {vdd})
 vmeas   vdd     vdd_dut 0
 
-* The reference's output is a current source with a finite output resistance
-* and capacitance, and the diode stands for the one inside ptat_ref.
-iref    vdd     nref    dc {iref_27}
-rref    vdd     nref    1g
-cref    nref    0       50f
-rnb     nref    nbias   1k
-xdiode  nbias   nbias   0       0       sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref    vdd     0       nbias   ptat_ref
 
 vvcm    vcm_src 0       0.4
 rvcm    vcm_src vcm     1k
@@ -80,18 +68,19 @@ let itail_tran = 0
 
 foreach temp_c -40 -20 0 27 42.5 65 85 105 125
   option temp=$temp_c
-  let iref_now = iref_27 * (1 + iref_tc * ($temp_c - 27))
-  alter iref dc = $&iref_now
 
   * idle state after a supply ramp
   alter rhold = 10k
-  tran 0.1u 40u uic
+  tran 0.1u 150u uic
+  * The supply current rings from point to point under trapezoidal
+  * integration, so it is averaged over the last 20 us.
   let last = length(time) - 1
   let tran_end = time[last]
-  let itail = i(vmeas)[last]
+  meas tran itail_avg avg i(vmeas) from=130u to=150u
+  let itail = itail_avg
   let const.itail_tran = itail
   let tail_vsd = v(vdd)[last] - v(xdut.cs)[last]
-  if tran_end < 39.9e-6
+  if tran_end < 149.9e-6
     echo itail_ua = failed
   else
     let itail_ua = itail * 1e6

@@ -114,4 +114,15 @@ stops the run, so the sweeps use ``celsius``. ``meas`` prints its result as
 ``name = value``, which the sign-off command reads as a figure, so each figure
 has its own name, and the reference's bench reads vectors directly. Vectors
 made after an analysis belong to its plot and vanish from the next, so every
-accumulator is made in the constant plot first.
+accumulator is made in the constant plot first. The current of a supply
+source that charges capacitors rings from point to point under trapezoidal
+integration, which gave tail currents 25 % off in single points, so supply
+currents are averaged over a window.
+
+13. Block bench fed by an ideal current
+=======================================
+
+The OTA's bench first fed the bias mirror from an ideal current source that
+stood in for the reference, while the reference was being designed. It now
+takes nbias from the reference itself, so no ideal source stands in for a
+block of the IP.
