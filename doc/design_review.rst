@@ -5,11 +5,10 @@ hopsack-biquad design review of the plan
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases from the kit's model cards and a DC sweep of
-pfet_01v8. A second review of the plan later added cases S1 to S3. The
-table below gives each finding that held, its severity, the fix and the
-test or run that covers it.
+The findings below come from a review of the plan made before design work,
+from the kit's model cards and a DC sweep of pfet_01v8, and from a second
+review of the plan, whose cases are S1 to S3. The table below gives each
+finding that held, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
