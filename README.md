@@ -58,6 +58,8 @@ The project's own rows are listed below. They come from the same run.
 
 The f0 range at ff_hot is open. The kit moves its resistors and MIM capacitors together, so the res-low and cap-low corner raises f0 by 35 % at 27 °C, and the residual bow of gm over temperature adds about 5 %. The analysis is in the design failure notes, section 1.
 
+Each block's shortest bench was also run once at the crossings of the specification's ranges (ss at 1.62 V and -40 °C, ff at 1.62 V and 125 °C, and the two passive crossings), with the results in `runs/crossings`. Every block starts and works there, and f0 stays within 161 to 253 kHz. The tail headroom at the 0.5 V input peak falls to 34.4 mV at ss, 1.62 V, -40 °C with res and cap low, below the project's 40 mV row, and is listed as open.
+
 ## 3. Getting started
 
 The project needs the sign-off command `signoff`, ngspice 45 and the sky130A kit under `$PDK_ROOT`, as found on the team's machines. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
