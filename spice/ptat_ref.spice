@@ -10,29 +10,42 @@
 * Retune both lengths together to keep I_ref at 1.5 uA (tt, 27 C). More high_po
 * raises TC_ref. lgpo must stay above zero because the kit model rejects l = 0.
 
-.param lhpo = 25       $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
-.param lgpo = 324.8    $ res_generic_po length in um (w = 0.5, 109 ohm/um, +892 ppm/K)
+.param lhpo = 35       $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
+.param lgpo = 1231.5   $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
 
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 1:8
 * ------------------------------------------------------------------------------
 
-xn1    n1     n1     vss    vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58   $ 100 um2 for a 0.36 mV pair offset, L = 4 against DIBL
-xn2a   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58   $ K units, same as xn1
-xn2b   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2c   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2d   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2e   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2f   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2g   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2h   pc     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn1    d1     n1     vss    vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58   $ 100 um2 for a 0.36 mV pair offset, L = 4 against DIBL
+xn2a   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58   $ K units, same as xn1
+xn2b   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2c   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2d   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2e   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2f   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2g   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn2h   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+
+* ------------------------------------------------------------------------------
+* Pair cascodes
+* ------------------------------------------------------------------------------
+* The drop across xrn puts the cascode gates I_ref x 141 kohm above n1, so both
+* pair drains sit near 0.15 V (ss, -40 C) to 0.26 V (ff, 125 C) whatever VDD
+* does. The K device keeps about 4.5 phi_t of VDS at every corner, and its
+* cascode 0.19 V at ss, 1.62 V, -40 C with res low. A diode-stacked cascode
+* bias, which would hold the drains at n1, does not fit at 1.62 V.
+
+xk1    n1     nc     d1     vss    sky130_fd_pr__nfet_01v8  w=30   l=2    ad=8.7    as=8.7    pd=60.58  ps=60.58   $ weak inversion, VDSAT near 4 phi_t
+xk2    pc     nc     d2     vss    sky130_fd_pr__nfet_01v8  w=30   l=2    ad=8.7    as=8.7    pd=60.58  ps=60.58   $ same as xk1, so d2 follows d1
+xrn    nc     n1     vss    sky130_fd_pr__res_high_po     w=0.69  l=300    $ 141 kohm
 
 * ------------------------------------------------------------------------------
 * Source resistor
 * ------------------------------------------------------------------------------
 
 xrh    ns     rm     vss    sky130_fd_pr__res_high_po     w=0.69  l={lhpo}   $ one segment, so its untempered head stays near 1% of R
-xrg    rm     vss           sky130_fd_pr__res_generic_po  w=0.5   l={lgpo}
+xrg    rm     vss           sky130_fd_pr__res_generic_po  w=2     l={lgpo}
 
 * ------------------------------------------------------------------------------
 * PMOS mirror
@@ -56,7 +69,7 @@ xp5d   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8
 * drift with the branch voltages over temperature. The drop across xrc sets
 * that voltage (about 0.1 V below the gates) and is all the headroom the
 * cascode costs.
-xc3    n1     pc     x3     vdd    sky130_fd_pr__pfet_01v8  w=40   l=1.5  ad=11.6   as=11.6   pd=80.58  ps=80.58   $ wide, so VSG stays below that of the main devices
+xc3    nc     pc     x3     vdd    sky130_fd_pr__pfet_01v8  w=40   l=1.5  ad=11.6   as=11.6   pd=80.58  ps=80.58   $ wide, so VSG stays below that of the main devices
 xc4    pg     pc     x4     vdd    sky130_fd_pr__pfet_01v8  w=40   l=1.5  ad=11.6   as=11.6   pd=80.58  ps=80.58
 xc5    nbias  pc     x5     vdd    sky130_fd_pr__pfet_01v8  w=40   l=1.5  ad=11.6   as=11.6   pd=80.58  ps=80.58
 xrc    pg     pc     vss    sky130_fd_pr__res_high_po     w=0.69  l=150    $ 71 kohm
@@ -95,10 +108,13 @@ cw_n1    n1    vss  20f
 cw_pg    pg    vss  20f
 cw_pc    pc    vss  15f
 cw_ns    ns    vss  10f
-cw_rm    rm    vss  5f
+cw_rm    rm    vss  130f   $ half the generic_po body over field, which its model leaves out
 cw_x3    x3    vss  5f
 cw_x4    x4    vss  5f
 cw_x5    x5    vss  5f
+cw_nc    nc    vss  5f
+cw_d1    d1    vss  5f
+cw_d2    d2    vss  10f
 cw_su    su    vss  3f
 cw_pu1   pu1   vss  1f
 cw_pu2   pu2   vss  1f
