@@ -17,6 +17,9 @@ rcm     cmref   vcm   5k
 xdut    vdd 0 vin vcm vout  hopsack_biquad
 cload   vout    0  2p
 
+* tail currents through nets, since ota is drawn
+.include benches/tail_sense.inc
+
 * running state, a guess for the op that follows the transient
 .nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd-0.93}
 .nodeset v(xdut.xref.pg)={vdd-1.08} v(xdut.xref.pc)={vdd-1.19}
@@ -32,18 +35,18 @@ let iddua    = 0
 let injectna = 0
 let irefua   = 0
 
-save i(vdd) @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm1.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xgm2.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xgm3.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xinj.msky130_fd_pr__nfet_01v8[id]
+save i(vdd) @m.xsense1.msky130_fd_pr__pfet_01v8[id] @m.xsense2.msky130_fd_pr__pfet_01v8[id] @m.xsense3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xinj.msky130_fd_pr__nfet_01v8[id]
 tran 20n 200u
 
 * currents 20 us after the ramp and at the end
 meas tran iref_early  find @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id]  at=30u
 meas tran iref_late   find @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id]  at=200u
-meas tran tail1_early find @m.xdut.xgm1.xtail1.msky130_fd_pr__pfet_01v8[id] at=30u
-meas tran tail1_late  find @m.xdut.xgm1.xtail1.msky130_fd_pr__pfet_01v8[id] at=200u
-meas tran tail2_early find @m.xdut.xgm2.xtail1.msky130_fd_pr__pfet_01v8[id] at=30u
-meas tran tail2_late  find @m.xdut.xgm2.xtail1.msky130_fd_pr__pfet_01v8[id] at=200u
-meas tran tail3_early find @m.xdut.xgm3.xtail1.msky130_fd_pr__pfet_01v8[id] at=30u
-meas tran tail3_late  find @m.xdut.xgm3.xtail1.msky130_fd_pr__pfet_01v8[id] at=200u
+meas tran tail1_early find @m.xsense1.msky130_fd_pr__pfet_01v8[id] at=30u
+meas tran tail1_late  find @m.xsense1.msky130_fd_pr__pfet_01v8[id] at=200u
+meas tran tail2_early find @m.xsense2.msky130_fd_pr__pfet_01v8[id] at=30u
+meas tran tail2_late  find @m.xsense2.msky130_fd_pr__pfet_01v8[id] at=200u
+meas tran tail3_early find @m.xsense3.msky130_fd_pr__pfet_01v8[id] at=30u
+meas tran tail3_late  find @m.xsense3.msky130_fd_pr__pfet_01v8[id] at=200u
 meas tran inject_late find @m.xdut.xref.xinj.msky130_fd_pr__nfet_01v8[id] at=200u
 meas tran idd_avg     avg  i(vdd)       from=180u to=200u
 let iddua    = -1e6*idd_avg
@@ -62,9 +65,9 @@ let late[3]  = abs(tail3_late)
 * running operating point from the nodesets
 op
 let running[0] = abs(@m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id])
-let running[1] = abs(@m.xdut.xgm1.xtail1.msky130_fd_pr__pfet_01v8[id])
-let running[2] = abs(@m.xdut.xgm2.xtail1.msky130_fd_pr__pfet_01v8[id])
-let running[3] = abs(@m.xdut.xgm3.xtail1.msky130_fd_pr__pfet_01v8[id])
+let running[1] = abs(@m.xsense1.msky130_fd_pr__pfet_01v8[id])
+let running[2] = abs(@m.xsense2.msky130_fd_pr__pfet_01v8[id])
+let running[3] = abs(@m.xsense3.msky130_fd_pr__pfet_01v8[id])
 
 * A current under 100 nA in either run is a dead bias chain, read as 100 %.
 let settle = 100
