@@ -1,18 +1,22 @@
 # Corner crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with `signoff sim runs/crossings/crossings.toml BENCH --corner CROSSING` for the benches ref, ota, ac, startup and headroom, on 2026-12-23. The configuration in this folder holds the four crossings and no rows. The figures are from the schematic, and a range runs over the nine temperatures of the sweep.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with `signoff sim runs/crossings/crossings.toml BENCH -j 2 --out build/crossings_BENCH` for the benches ref, ota, ac, startup, headroom and large, on 2026-12-23. The configuration in this folder holds the four crossings and no rows. The figures are from the schematic with the estimated wire loads, after the reference's cascode and wide resistor, and a range runs over the nine temperatures of the sweep.
 
 ## 1. Results
 
 The table gives the main figure of each bench at each crossing.
 
-| Crossing | I_ref (uA) | TC_ref (ppm/K) | f0 (kHz) | TC_eff (ppm/C) | Q | settle (%) | idd (uA) | tail VSD at 0.5 V (mV) |
-|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, typical passives | 1.2078..1.7317 | 2144.1 | 189.02..197.12 | 259.88 | 0.7085..0.71038 | 0.00016559 | 10.846 | 38.966 |
-| ff, 1.62 V, 125 C, typical passives | 1.2959..1.857 | 2142.8 | 202.53..210.71 | 244.62 | 0.70844..0.71022 | 0 | 16.912 | 346.25 |
-| ss, 1.62 V, -40 C, res and cap low | 1.4034..2.0051 | 2127.5 | 243.61..253.3 | 240.81 | 0.72266..0.725 | 7.4207e-05 | 12.601 | 34.384 |
-| ff, 1.98 V, 125 C, res and cap high | 1.1483..1.6326 | 2095.4 | 161.59..169.31 | 289.28 | 0.69679..0.69808 | 6.1253e-05 | 14.982 | 714.62 |
+| Crossing | I_ref (uA) | TC_ref (ppm/K) | f0 (kHz) | TC_eff (ppm/C) | Q | settle (%) | idd (uA) | tail VSD at 0.5 V (mV) | gain at 200 mVpp (dB) | THD (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, typical passives | 1.2574..1.7852 | 2093.0 | 195.54..203.51 | 246.84 | 0.70878..0.71076 | 8.3e-05 | 11.291 | 37.684 | -0.0095 | -36.74 |
+| ff, 1.62 V, 125 C, typical passives | 1.2612..1.7922 | 2098.1 | 196.08..203.84 | 240.08 | 0.70817..0.70997 | 0 | 16.327 | 348.65 | -0.0428 | -47.27 |
+| ss, 1.62 V, -40 C, res and cap low | 1.4656..2.0740 | 2078.1 | 252.50..264.77 | 293.93 | 0.72300..0.72553 | 6.8e-05 | 13.160 | 33.158 | -0.0168 | -40.69 |
+| ff, 1.98 V, 125 C, res and cap high | 1.0900..1.5526 | 2107.8 | 153.42..161.60 | 323.03 | 0.69641..0.69771 | 3.3e-05 | 14.259 | 717.98 | -0.0423 | -43.23 |
+
+The OTA's open-loop gain stays within 46.1 to 48.1 dB at every crossing, and the reference runs at each of them.
 
 ## 2. Findings
 
-Every block starts and works at every crossing, and f0 stays inside 140 to 260 kHz. The tail headroom misses its 40 mV row at ss, 1.62 V and -40 C, with 39.0 mV at typical passives and 34.4 mV with res and cap low. The lower resistance raises the reference current, and the pair's VSG rises with it. The locked ss_cold corner pairs ss with res high, so it does not show this. The miss is listed as open.
+Every block starts and works at every crossing. The tail headroom misses the project's 40 mV row at ss, 1.62 V and -40 C, with 37.7 mV at typical passives and 33.2 mV with res and cap low (39.0 and 34.4 mV before the reference's cascode). The locked ss_cold corner pairs ss with res high, so it does not show this. The filter still does its job there: the gain at 200 mVpp is within 0.02 dB of unity, and THD is -36.7 and -40.7 dBc, better than the -32.6 dBc of the ss_cold corner itself. The 40 mV row stays, and the crossing miss is listed as open.
+
+The cascoded reference holds the pair's drains at one voltage, so at 1.62 V it carries 3 to 4 % more current than before, where the K device's low drain voltage had pulled it down. f0 at ss, 1.62 V, -40 C with res and cap low therefore reaches 264.8 kHz, above the 260 kHz of the f0 range, by the same res-low and cap-low mechanism that keeps that row out of reach at ff_hot.
