@@ -5,6 +5,11 @@ transconductor testbench
 
 .param vdd=1.8
 
+* The bias chain stays schematic where ota is signed off alone. Where the
+* configuration lists these blocks as cells, its copies replace these.
+.include spice/ptat_ref.spice
+.include spice/bias_mirror.spice
+
 * ------------------------------------------------------------------------------
 * Supply and reference
 * ------------------------------------------------------------------------------

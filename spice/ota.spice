@@ -42,10 +42,4 @@ xpb4     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3
 xna      mir    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=6    ad=1.16    as=1.16    pd=8.58    ps=8.58
 xnb      out    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=6    ad=1.16    as=1.16    pd=8.58    ps=8.58
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_cs    cs     vss    10f
-cw_mir   mir    vss    5f
-
 .ends ota
