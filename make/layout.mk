@@ -1,10 +1,11 @@
 # ==============================================================================
-# layout.mk  GDS of the drawn cells and the picture of ota
+# layout.mk  GDS of the drawn cells and their pictures
 # ==============================================================================
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT_BUILD  ?= build/layout
 LAYOUT_PNG    ?= doc/ota_layout.png
+MIRROR_PNG    ?= doc/bias_mirror_layout.png
 
 .PHONY: layout layout-png
 
@@ -15,5 +16,6 @@ layout:
 
 layout-png:
 	$(LAYOUT_PYTHON) layout/draw.py ota --out $(LAYOUT_BUILD) --png $(LAYOUT_PNG)
+	$(LAYOUT_PYTHON) layout/draw.py bias_mirror --out $(LAYOUT_BUILD) --png $(MIRROR_PNG)
 
 build: layout

@@ -49,13 +49,4 @@ xbp      pd     pd     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4     l=3    ad=1
 xbc      vcasc  pd     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4     l=3    ad=1.16    as=1.16    pd=8.58    ps=8.58
 xdc      vcasc  vcasc  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42  l=4    ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_csr   csr    vss    10f
-cw_sx    sx     vss    5f
-cw_bn    bn     vss    5f
-cw_pd    pd     vss    5f
-cw_vcasc vcasc  vss    5f
-
 .ends bias_mirror
