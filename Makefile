@@ -37,7 +37,7 @@ test: setup
 # Benches
 # ------------------------------------------------------------------------------
 
-ac: setup
+ac: build
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 
 signoff: build

@@ -19,3 +19,5 @@ f0 at ff_hot reaches 265.9 kHz at -40 C (254.1 kHz at 27 C), against 260 kHz. Th
 | cascoded pair, mix retuned | 2 um | 196.0 | 265.9 | 247 / 294 / 291 |
 
 The wide resistor takes about 8 kHz off the top, and the cascode and mix about 6 kHz more. The res-low and cap-low corner still raises f0 by 30 % at 27 C, so the row stays out of reach.
+
+Once ota and bias_mirror were drawn and simulated extracted, f0 at tt fell to 195.2 kHz, and both resistor lengths were scaled by 0.99 (34.6 and 1219 um) to recentre it at 197.4 kHz. On that extracted core `signoff sim signoff/hopsack_biquad.toml ac` gives 267.8 kHz at ff_hot, the same 36 % above the nominal.
