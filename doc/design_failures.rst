@@ -8,16 +8,21 @@ Figures are from the schematic.
 1. f0 at ff_hot above its range
 ===============================
 
-f0 reaches 275 to 285 kHz at ff_hot against the 260 kHz limit, in every variant
-of ``runs/tuning``. At 27 C the res-low and cap-low corner alone moves f0 from
-198.1 to 266.9 kHz (+35 %). The reference current rises 16.8 % with the resistors
-and 1.7 % with the transistors, gm follows the current almost linearly in weak
-inversion, and the MIM capacitors fall 11 % with the 2 pF load fixed. The
-residual bow of gm over temperature then adds 4 to 6 %. With the nominal at its
-lowest allowed value (194 kHz) the corner alone reaches 261 kHz at 27 C, so the
-row is missed even with no bow at all. The plan's budget assumed a gm
-exponent of 0.6 to 0.95 and a resistor corner of 15 %. The pairs cannot run
-deeper in inversion at 1.62 V with a 0.4 V input. The row stays open.
+f0 reached 275 to 285 kHz at ff_hot against the 260 kHz limit in every variant
+of the first design (``runs/tuning``). At 27 C the res-low and cap-low corner
+alone moved f0 from 198.1 to 266.9 kHz (+35 %). The reference current rises
+16.8 % with a 0.5 um generic_po and 1.7 % with the transistors, gm follows the
+current almost linearly in weak inversion, and the MIM capacitors fall 11 %
+with the 2 pF load fixed. The residual bow of gm over temperature then adds 4
+to 6 %. With the nominal at its lowest allowed value (194 kHz) the corner alone
+reaches 261 kHz at 27 C, so the row is missed even with no bow at all. The
+plan's budget assumed a gm exponent of 0.6 to 0.95 and a resistor corner of
+15 %. The pairs cannot run deeper in inversion at 1.62 V with a 0.4 V input.
+
+Drawing the generic_po 2 um wide (-13.6 % at res low) and cascoding the
+reference pair brought the top down to 265.9 kHz (schematic), with f0 at ff_hot
+still 30 % above tt at 27 C. The three attempts are recorded in
+``runs/f0_range``, and the row stays out of reach.
 
 2. Bow of f0 over temperature
 =============================
@@ -93,10 +98,17 @@ the diode unit. The injector releases at about a third of the final current.
 10. Drain voltage of the K device
 =================================
 
-The K device's drain follows VDD and the falling PMOS VSG, which adds 28 to
-92 ppm/K to TC_ref depending on the corner and gives a line sensitivity of 4 to
-8 %/V. An NMOS cascode does not fit at ss_cold and 1.62 V, and a longer device
-did not help in this kit. This is not fixed.
+The K device's drain followed VDD and the falling PMOS VSG, which added 28 to
+92 ppm/K to TC_ref depending on the corner and gave f0 a line sensitivity of 4.5
+to 8.1 %/V. A cascode whose gate sits on a diode stack would hold the drain at
+n1, about 0.6 V, which does not fit at ss_cold and 1.62 V. The pair now has
+cascodes whose gates are biased by the unit branch's current through 141 kohm
+above n1, as the PMOS side is biased by xrc. Both pair drains then sit 0.15 to
+0.26 V above ground whatever VDD does, the K device keeps about 4.5 phi_t of
+VDS, and its cascode keeps 0.19 V at ss, 1.62 V, -40 C with res low. The line
+sensitivity is now 0.35 to 0.68 %/V. Because the drains no longer differ, the
+reference carries 3 to 4 % more current at 1.62 V than before, which costs
+1.3 mV of tail headroom at the ss crossings.
 
 11. Model bins of pfet_01v8
 ===========================
@@ -126,3 +138,50 @@ The OTA's bench first fed the bias mirror from an ideal current source that
 stood in for the reference, while the reference was being designed. It now
 takes nbias from the reference itself, so no ideal source stands in for a
 block of the IP.
+
+14. Tail current read from a follower
+=====================================
+
+The tails of a drawn ota cannot be probed by device name, so each is read from
+a replica unit on pbias whose drain is held at that OTA's cs by a voltage
+follower. The follower's own current read 2.5 % low and drifted 1 % between 30
+and 200 us while the real tail did not, because it also carries the replica
+drain's capacitive current, which rings from point to point under trapezoidal
+integration. The benches read the replica's channel current instead, which
+agrees with the device probe of the schematic to five digits.
+
+15. Wire loads in a drawn block's schematic
+===========================================
+
+The estimated wire loads of ota (cw_cs and cw_mir) made LVS fail, because the
+comparison refuses ideal capacitors in the schematic. A drawn block's
+subcircuit now holds its devices only, and its wiring comes from the
+extraction.
+
+16. Control-section syntax errors
+=================================
+
+A malformed ``if`` in a draft of the supply bench made ngspice print
+``PPerror: syntax error`` and skip the block, taking the condition as false.
+The sign-off command accepted the run and its figures. The guards of the large
+and supply benches were checked by making each measure fail once by hand, and
+CI fails on any ``PPerror`` in the sign-off run logs.
+
+17. f0 of the extracted core
+============================
+
+With ota and bias_mirror simulated from their extracted layouts, f0 at tt and
+27 C fell from 196.0 to 195.2 kHz and Q rose from 0.708 to 0.711, because the
+extracted wiring of the OTA pins on vout and n1 adds about 70 and 40 fF there
+(the top level keeps its own estimated loads), while the estimated wire loads
+inside both blocks are gone. Finding R6 of the design review centres the
+nominal at 196 to 198 kHz.
+Both reference resistor lengths were scaled by 0.99, which keeps the mix and
+TC_ref and brings f0 back to 197.4 kHz on the extracted core. A MIM unit of
+1.25 pF is too coarse a step for this trim.
+
+The reference's cascode, the wide resistor and the extracted core left THD at
+200 mVpp where it was (-42.5, -32.5 and -51.1 dBc at tt, ss_cold and ff_hot on
+the extracted core, against -42.8, -31.9 and -51.8 dBc on the first design), so
+no change of this round improved it.
+

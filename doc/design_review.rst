@@ -6,9 +6,12 @@ hopsack-biquad design review of the plan
 ===========
 
 The findings below come from a review of the plan made before design work,
-from the kit's model cards and a DC sweep of pfet_01v8, and from a second
-review of the plan, whose cases are S1 to S3. The table below gives each
-finding that held, its severity, the fix and the test or run that covers it.
+from the kit's model cards and a DC sweep of pfet_01v8, from a second review of
+the plan, whose cases are S1 to S3, and from a review of the plan for closing
+the corners and drawing the core, made by reading the landed netlists, benches
+and the sign-off command's documentation (R10 to R14). The table below gives
+each finding that held, its severity, the fix and the test or run that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +112,49 @@ finding that held, its severity, the fix and the test or run that covers it.
      - One long high_po segment keeps its head near 1 % of R.
      - Project row ``f0_tc_heads`` (``ac_heads`` bench, the body's
        coefficient applied to the head).
+   * - R10
+     - Once ota is drawn, its extracted netlist renumbers its devices, so
+       the startup bench's probes of the tail devices fail, and
+       bias_startup, the supply-current rows and the no_startup fault lose
+       their figures.
+     - serious
+     - The benches read each tail through a replica unit on pbias with
+       its drain held at that OTA's cs, and read the reference, which
+       stays schematic, by its device probes.
+     - ``bias_startup``, ``supply_current`` and ``tail_step_ringing`` on
+       the extracted core, and the ``no_startup`` fault, which reads
+       100 % at every corner with the drawn ota.
+   * - R11
+     - A slip planted in the netlist of a drawn block changes nothing that
+       is simulated, because the extracted layout replaces it.
+     - serious
+     - A fault meant to move a figure of the model goes into ptat_ref,
+       which stays schematic.
+     - The model fault, not planted yet (listed as open).
+   * - R12
+     - Dummy fingers tied to their own gate sit on a drain strip, so LVS
+       keeps them as extra devices and fails.
+     - serious
+     - Every dummy has its gate, source and drain on one net (cs, vdd or
+       vss), and the pair's dummies stand on diffusion of their own.
+     - LVS of ota in its analog configuration, and ``f0_nominal`` on the
+       extracted core.
+   * - R13
+     - The drift budget shared out less than the measured curvature, and
+       the real margin at ss_cold was about 68 ppm/C.
+     - minor
+     - The budget starts from the measured figures of each corner, and
+       f0_tc was run at all three corners after the reference's mend,
+       the wide resistor and the extracted core.
+     - ``f0_tc`` at every corner, ``f0_tc_mismatch`` and ``f0_tc_heads``.
+   * - R14
+     - One contact missing among thirty on a strip fails neither DRC nor
+       LVS, so a layout fault of that kind catches nothing.
+     - minor
+     - The planted layout fault leaves out the whole contact column of one
+       drain strip of the pair, which opens that finger's drain.
+     - Fault ``ota_drain_contacts`` in the ota configuration, caught by
+       LVS.
 
 The second review's case S3 (no level matches the reference) did not hold for
 this kit. The measured coefficient that holds gm flat runs from about 800 to

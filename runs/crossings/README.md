@@ -1,6 +1,6 @@
 # Corner crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with `signoff sim runs/crossings/crossings.toml BENCH -j 2 --out build/crossings_BENCH` for the benches ref, ota, ac, startup, headroom and large, on 2026-12-23. The configuration in this folder holds the four crossings and no rows. The figures are from the schematic with the estimated wire loads, after the reference's cascode and wide resistor, and a range runs over the nine temperatures of the sweep.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with `signoff sim runs/crossings/crossings.toml BENCH -j 2 --out build/crossings_BENCH` for the benches ref, ota, ac, startup, headroom and large, on 2026-12-23. The configuration in this folder holds the four crossings and no rows. The figures are from the schematic with the estimated wire loads, after the reference's cascode and wide resistor and before the core was drawn (the reference resistance was 1 % higher than now), and a range runs over the nine temperatures of the sweep.
 
 ## 1. Results
 

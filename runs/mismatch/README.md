@@ -7,7 +7,7 @@ signoff sim signoff/hopsack_biquad.toml match --corner ss_cold,ff_hot --samples 
 signoff sim signoff/hopsack_biquad.toml match --corner tt --samples 30 -j 3 --out build/mismatch_tt
 ```
 
-on the schematic with the estimated wire loads, after the reference's cascode and wide resistor and before the core was drawn. Seeds 1 to 30 are the sign-off command's.
+on the schematic with the estimated wire loads, after the reference's cascode and wide resistor and before the core was drawn (the reference resistance was 1 % higher than now). Seeds 1 to 30 are the sign-off command's.
 
 ## 1. Results
 
