@@ -176,6 +176,15 @@ def port(canvas, net, level, x0, y0, x1, y1):
     canvas.text(level, net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
+PORT_SQUARE = 400
+
+
+def square_port(canvas, net, level, x, y):
+    """Port of PORT_SQUARE side centred on (x, y)."""
+    half = PORT_SQUARE / 2
+    port(canvas, net, level, x - half, y - half, x + half, y + half)
+
+
 def net_label(canvas, net, level, x, y):
     """Label with no pin shape: the net keeps its name in Magic's extraction
     and is not taken for a port."""
@@ -371,6 +380,11 @@ def spine(canvas, x, y0, y1, taps):
     canvas.box("met3", x - SPINE / 2, y0, x + SPINE / 2, y1)
     for y in taps:
         canvas.cut("via2", x, y)
+
+
+def riser(canvas, x, taps):
+    """Spine that just spans its taps."""
+    spine(canvas, x, min(taps) - SPINE / 2, max(taps) + SPINE / 2, taps)
 
 
 # ------------------------------------------------------------------------------
@@ -574,27 +588,23 @@ def draw_ota():
     # risers
     mir_x = lower.x0 + 3400
     out_x = lower.x1 - 3400
-    cs_taps = [tail_cs_y, track_y[("lower", "cs")], track_y[("upper", "cs")]]
-    spine(canvas, cs_x, min(cs_taps) - SPINE / 2, max(cs_taps) + SPINE / 2, cs_taps)
-    mir_taps = [track_y[("load", "mir")], (mir_bus[0] + mir_bus[1]) / 2,
-                track_y[("lower", "mir")], track_y[("upper", "mir")]]
-    spine(canvas, mir_x, min(mir_taps) - SPINE / 2, max(mir_taps) + SPINE / 2, mir_taps)
-    out_taps = [track_y[("load", "out")], track_y[("lower", "out")], track_y[("upper", "out")]]
-    spine(canvas, out_x, min(out_taps) - SPINE / 2, max(out_taps) + SPINE / 2, out_taps)
-    inp_taps = [sum(inp_top) / 2, sum(inp_bottom) / 2]
-    spine(canvas, inp_x, min(inp_taps) - SPINE / 2, max(inp_taps) + SPINE / 2, inp_taps)
+    riser(canvas, cs_x, [tail_cs_y, track_y[("lower", "cs")], track_y[("upper", "cs")]])
+    riser(canvas, mir_x, [track_y[("load", "mir")], (mir_bus[0] + mir_bus[1]) / 2,
+                          track_y[("lower", "mir")], track_y[("upper", "mir")]])
+    riser(canvas, out_x, [track_y[("load", "out")], track_y[("lower", "out")],
+                          track_y[("upper", "out")]])
+    riser(canvas, inp_x, [sum(inp_top) / 2, sum(inp_bottom) / 2])
 
     # ports
-    square = 400
-
-    def port_at(net, level, x, y):
-        port(canvas, net, level, x - square / 2, y - square / 2, x + square / 2, y + square / 2)
-    port_at("vdd", "met2", label_x + square / 2, tail_vdd_y)
-    port_at("pbias", "met2", label_x + square / 2, (pbias_y0 + pbias_y1) / 2)
-    port_at("vss", "met2", guard.x0 + TAP + 600, track_y[("load", "vss")])
-    port_at("inp", "met3", inp_x, upper.y0 + (upper.y1 - upper.y0) / 2)
-    port_at("inn", "met2", inp_x - SPINE - square / 2, (inn_span[0] + inn_span[1]) / 2)
-    port_at("out", "met3", out_x, (track_y[("load", "out")] + track_y[("lower", "out")]) / 2)
+    edge = label_x + PORT_SQUARE / 2
+    square_port(canvas, "vdd", "met2", edge, tail_vdd_y)
+    square_port(canvas, "pbias", "met2", edge, (pbias_y0 + pbias_y1) / 2)
+    square_port(canvas, "vss", "met2", guard.x0 + TAP + 600, track_y[("load", "vss")])
+    square_port(canvas, "inp", "met3", inp_x, upper.y0 + (upper.y1 - upper.y0) / 2)
+    square_port(canvas, "inn", "met2", inp_x - SPINE - PORT_SQUARE / 2,
+                (inn_span[0] + inn_span[1]) / 2)
+    square_port(canvas, "out", "met3", out_x,
+                (track_y[("load", "out")] + track_y[("lower", "out")]) / 2)
 
     # The testbenches probe cs. The label keeps its name in the extraction
     # even when the match fails, as under a layout fault.
@@ -751,23 +761,18 @@ def draw_bias_mirror():
     gate_bus(canvas, [mirror], "pd", *pd_bus, pd_x - SPINE / 2, mirror.x1)
 
     # risers
-    def riser(x, taps):
-        spine(canvas, x, min(taps) - SPINE / 2, max(taps) + SPINE / 2, taps)
-    riser(pbias_x, [band["pbias"], sum(tail_bus) / 2, pair_pbias_y])
-    riser(csr_x, [tail_csr_y, pair_csr_y])
-    riser(pd_x, [band["pd"], sum(pd_bus) / 2, mirror_track_y["pd"]])
-    riser(vcasc_x, [sum(vcasc_bus) / 2, mirror_track_y["vcasc"]])
+    riser(canvas, pbias_x, [band["pbias"], sum(tail_bus) / 2, pair_pbias_y])
+    riser(canvas, csr_x, [tail_csr_y, pair_csr_y])
+    riser(canvas, pd_x, [band["pd"], sum(pd_bus) / 2, mirror_track_y["pd"]])
+    riser(canvas, vcasc_x, [sum(vcasc_bus) / 2, mirror_track_y["vcasc"]])
 
     # ports
-    square = 400
-
-    def port_at(net, level, x, y):
-        port(canvas, net, level, x - square / 2, y - square / 2, x + square / 2, y + square / 2)
-    port_at("vdd", "met2", label_x + square / 2, tail_vdd_y)
-    port_at("pbias", "met2", label_x + square / 2, sum(tail_bus) / 2)
-    port_at("nbias", "met2", label_x + square / 2, (nbias_y0 + nbias_y1) / 2)
-    port_at("vss", "met2", guard.x0 + TAP + 600, band["vss"])
-    port_at("vcm", "met2", vcm_x, sum(vcm_bus) / 2)
+    edge = label_x + PORT_SQUARE / 2
+    square_port(canvas, "vdd", "met2", edge, tail_vdd_y)
+    square_port(canvas, "pbias", "met2", edge, sum(tail_bus) / 2)
+    square_port(canvas, "nbias", "met2", edge, (nbias_y0 + nbias_y1) / 2)
+    square_port(canvas, "vss", "met2", guard.x0 + TAP + 600, band["vss"])
+    square_port(canvas, "vcm", "met2", vcm_x, sum(vcm_bus) / 2)
 
     # The testbenches probe csr, which keeps its name under a layout fault
     # only with a label.
