@@ -181,7 +181,7 @@ TC_ref and brings f0 back to 197.4 kHz on the extracted core. A MIM unit of
 1.25 pF is too coarse a step for this trim.
 
 The reference's cascode, the wide resistor and the extracted core left THD at
-200 mVpp where it was (-42.5, -32.5 and -51.1 dBc at tt, ss_cold and ff_hot on
+200 mVpp where it was (-42.7, -32.7 and -51.3 dBc at tt, ss_cold and ff_hot on
 the extracted core, against -42.8, -31.9 and -51.8 dBc on the first design), so
 no change of this round improved it.
 

@@ -35,7 +35,7 @@ The pictures are `doc/ota_layout.png` and `doc/bias_mirror_layout.png`, made by 
 
 ## 2. Results
 
-The table below gives the locked rows of the specification. The figures come from `signoff sim signoff/hopsack_biquad.toml BENCH` of each bench at every corner on 2026-12-23, on the extracted core: `ota` and `bias_mirror` simulated from their extracted layouts (capacitance only), with the reference, the MIM capacitors and the top-level wiring from the schematic. The sign-off command labels such runs "schematic", because some blocks stay schematic. A range gives the worst value over the corners tt, ss_cold and ff_hot and over the nine temperatures of each. Nothing is from the model, which is not built yet.
+The table below gives the locked rows of the specification. The figures come from `signoff run signoff/hopsack_biquad.toml` of 2026-12-23, run by `.ci/run` on a clean clone, on the extracted core: `ota` and `bias_mirror` simulated from their extracted layouts (capacitance only), with the reference, the MIM capacitors and the top-level wiring from the schematic. The sign-off command labels such runs "schematic", because some blocks stay schematic. A range gives the worst value over the corners tt, ss_cold and ff_hot and over the nine temperatures of each. Nothing is from the model, which is not built yet.
 
 | Figure | Limit | Result (extracted core) | Status |
 |---|---|---|---|
@@ -54,7 +54,7 @@ The table below gives the locked rows of the specification. The figures come fro
 | Model f0 against transistors | ≤ 2 % | model not built | open |
 | Model THD at 200 mVpp, f0/10 (stretch) | ≤ −46 dBc | model not built | open |
 
-The project's own rows are listed below. They come from the same runs, on the extracted core unless the row names another view.
+The project's own rows are listed below. They come from the same run, and the last two from `signoff run signoff/ota.toml` and `signoff run signoff/bias_mirror.toml`, all on the extracted core.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
@@ -73,7 +73,7 @@ The project's own rows are listed below. They come from the same runs, on the ex
 
 Two planted faults are patches applied by the sign-off command to a copy of the project. `no_startup` wires the reference's start-up injector off and fails `bias_startup` at every corner. `ota_drain_contacts` leaves out the contact column of one drain strip of the OTA's pair, so that finger's drain is open and LVS of `ota` fails.
 
-THD of vout for 200 mVpp at 20 kHz is −42.7 dBc at tt, −32.7 dBc at ss_cold and −51.3 dBc at ff_hot (extracted core, `large` bench). It has no row and is kept for the model's comparison. The pairs' linear range is about ±2nφt, narrowest when cold, against the ±100 mV that gm2 and gm3 see.
+THD of vout for 200 mVpp at 20 kHz is −42.7 dBc at tt, −32.7 dBc at ss_cold and −51.3 dBc at ff_hot (extracted core, `large` bench of the same run). It has no row and is kept for the model's comparison. The pairs' linear range is about ±2nφt, narrowest when cold, against the ±100 mV that gm2 and gm3 see.
 
 Three further records were run once outside CI, all on the schematic before the core was drawn. The corner crossings (`runs/crossings`) show every block working at each crossing, with the tail headroom at ss, 1.62 V, −40 °C at 37.7 mV (typical passives) and 33.2 mV (res and cap low), below the project's 40 mV row, while gain and THD at 200 mVpp still hold there. The mismatch runs at the extreme corners (`runs/mismatch`) give TC_eff under mismatch of 408 ppm/°C (|mean| + 3σ) at ss_cold, with every one of the 30 samples under 400. The three attempts on the f0 range are in `runs/f0_range`.
 
