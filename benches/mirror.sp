@@ -40,11 +40,15 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   meas tran itail avg @m.xsense1.msky130_fd_pr__pfet_01v8[id]     from=130u to=150u
   meas tran csr   avg v(xdut.xbias.csr) from=130u to=150u
   meas tran cs    avg v(xdut.xgm1.cs)   from=130u to=150u
+  * A point that failed voids the run rather than drop out of the row.
   if (iref > 1e-7) & (abs(itail) > 1e-8) & (csr > 0) & (cs > 0)
     let ratio    = 7*abs(itail)/iref
     let trackmv  = 1000*(csr - cs)
     echo "mirror_ratio = $&ratio"
     echo "replica_mv = $&trackmv"
+  else
+    echo "mirror_ratio = failed"
+    echo "replica_mv = failed"
   end
 end
 .endc
