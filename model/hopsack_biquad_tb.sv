@@ -244,11 +244,6 @@ module hopsack_biquad_tb;
         real re [HARMONICS + 1];
         real im [HARMONICS + 1];
 
-        if (!(f_target >= LOWEST_HZ && f_target <= HIGHEST_HZ))
-            fail($sformatf("thd_freq must lie from %g to %g Hz, found %g Hz",
-                           LOWEST_HZ, HIGHEST_HZ, f_target));
-        if (!(amplitude > 0.0))
-            fail($sformatf("thd_amp of %g V must be above zero", amplitude));
         period = $rtoi(1.0 / (f_target * STEP_S) + 0.5);
         settle = $rtoi($ceil(THD_SETTLE_S / (period * STEP_S)));
         if (settle < 2)
@@ -311,6 +306,11 @@ module hopsack_biquad_tb;
         run_thd = $test$plusargs("thd");
         real_plusarg("thd_freq", 20e3, thd_freq);
         real_plusarg("thd_amp", 0.1, thd_amp);
+        if (!(thd_freq >= LOWEST_HZ && thd_freq <= HIGHEST_HZ))
+            fail($sformatf("+thd_freq must lie from %g to %g Hz, found %g Hz",
+                           LOWEST_HZ, HIGHEST_HZ, thd_freq));
+        if (!(thd_amp > 0.0))
+            fail($sformatf("+thd_amp must be above zero, found %g V", thd_amp));
 
         vin = 0.0;
         vcm = 0.0;
