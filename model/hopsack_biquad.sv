@@ -143,10 +143,10 @@ module hopsack_biquad #(
         dvout = (i2 + i3) / c2_f;
     endtask
 
+    // samples 0, 1 and 2 are the step's end, its start and the step before
     real vin_sample [3];
     real vcm_sample [3];
 
-    // samples 0, 1 and 2 are the step's end, its start and the step before
     function automatic real midpoint(real end_value, real start_value, real before_value);
         return 0.375 * end_value + 0.75 * start_value - 0.125 * before_value;
     endfunction
