@@ -5,11 +5,15 @@ large-signal response of hopsack_biquad
 
 .include benches/ac_fixture.inc
 
+* input amplitude, 200 mVpp by default
+.param amp = 0.1
+.csparam amplitude = {amp}
+
 .control
 save v(vin) v(vout)
 
-* 200 mVpp about the common mode, six periods
-alter @vsig[sin] = [ 0.4 0.1 20k ]
+* sine about the common mode, six periods
+alter @vsig[sin] = [ 0.4 $&amplitude 20k ]
 tran 20n 300u 0 20n
 
 * fourier reads the last period. Its results land in vectors named by call
