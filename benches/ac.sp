@@ -7,6 +7,7 @@ ac response of hopsack_biquad over temperature
 
 .control
 set qname = q
+set response
 .endc
 .include benches/f0_sweep.inc
 

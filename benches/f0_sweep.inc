@@ -5,7 +5,9 @@
 * variable qname, the name under which Q is printed at each temperature. With
 * the variable heads set, the head of the reference's high_po segment is given
 * the body's temperature coefficient, which the kit's model leaves out, and the
-* deck must define headtc1 and headtc2 with .csparam.
+* deck must define headtc1 and headtc2 with .csparam. With the variable
+* response set, the magnitude and phase of vout at each temperature are written
+* to response_CELSIUS.txt in the run folder.
 
 .control
 * accumulators live in the constant plot, so every ac plot sees them
@@ -14,6 +16,10 @@ let f0list = vector(9)
 let index  = 0
 let f0nom  = 0
 let qnom   = 0
+if $?response
+  set wr_singlescale
+  set wr_vecnames
+end
 if $?heads
   let rhead0 = @r.xdut.xref.xrh.rhead[resistance]
 end
@@ -25,6 +31,9 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
     alter @r.xdut.xref.xrh.rhead[resistance] = $&rhead
   end
   ac dec 100 100 10meg
+  if $?response
+    wrdata response_{$celsius}.txt vm(vout) vp(vout)
+  end
 
   * f0 at -90 degrees, Q as |H(f0)|/|H(DC)|
   meas ac fcross when vp(vout)=-1.5707963 cross=1
