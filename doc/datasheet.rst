@@ -583,7 +583,7 @@ that bracket −40 dBc (record Linear input range, section 1).
      - 313
 
 The range is narrowest at ss_cold, where the 200 mVpp of section 7 lies beyond
-it. At ff_hot THD rises steeply above 160 mV peak (−29.2 dBc at 200 mV) and the
+it. At ff_hot THD rises steeply above 160 mV peak (−29.2 dBc at 200 mV peak) and the
 gain of the fundamental starts to fall.
 
 10. Output impedance
