@@ -1,0 +1,99 @@
+transistor filter figures for the behavioural model
+* ==============================================================================
+* model_filter.sp  f0, Q, node capacitances and THD of the filter
+* ==============================================================================
+* Completed by benches/model.py, which puts the kit header, the cells and the
+* variable corner_temp in front of this deck. It echoes f0, Q and THD, and
+* writes column_T_B_N.txt, the voltages of n1 and vout for a test current
+* into node N (1 for n1, 2 for vout) at temperature T, near f0 (B = 1) and at
+* 10 MHz (B = 2).
+
+.include benches/ac_fixture.inc
+
+* AC test currents into the two integrating nodes
+iinj1    0        xdut.n1  dc 0 ac 0
+iinj2    0        vout     dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 12
+setplot const
+let kboltz_q = 8.617333e-5
+let ratio_lo = 0.7 * 1.3
+let ratio_hi = 1.3 * 1.3
+let fcap     = 0
+let fnow     = 0
+let phit     = 0
+
+foreach celsius -40 -20 0 27 45 65 85 105 125
+  option temp=$celsius
+  let const.phit = const.kboltz_q * ($celsius + 273.15)
+
+  * reference in its running state
+  op
+  let ratio = v(xdut.xref.ns) / (const.phit * ln(8))
+  if ratio < const.ratio_lo
+    echo "FAILED: reference not running at $celsius C"
+  end
+  if ratio > const.ratio_hi
+    echo "FAILED: reference not running at $celsius C"
+  end
+  destroy all
+
+  * f0 at -90 degrees and Q, read as benches/f0_sweep.inc reads them
+  alter @vsig[acmag] = 1
+  alter @iinj1[acmag] = 0
+  alter @iinj2[acmag] = 0
+  ac dec 100 100 10meg
+  meas ac fcross when vp(vout)=-1.5707963 cross=1
+  meas ac hdc    find vm(vout) at=100
+  meas ac hpeak  find vm(vout) at=fcross
+  let q = hpeak / hdc
+  echo "filter $celsius $&fcross $&q"
+  let const.fcap = fcross
+  destroy all
+
+  * impedance columns with the input at AC ground, near f0 and at 10 MHz
+  alter @vsig[acmag] = 0
+  foreach fsel 1 2
+    if $fsel = 1
+      let const.fnow = const.fcap
+    else
+      let const.fnow = 10e6
+    end
+    foreach node 1 2
+      if $node = 1
+        alter @iinj1[acmag] = 1
+        alter @iinj2[acmag] = 0
+      else
+        alter @iinj1[acmag] = 0
+        alter @iinj2[acmag] = 1
+      end
+      ac lin 1 $&const.fnow $&const.fnow
+      wrdata column_{$celsius}_{$fsel}_{$node}.txt v(xdut.n1) v(vout)
+      destroy all
+    end
+  end
+  alter @iinj1[acmag] = 0
+  alter @iinj2[acmag] = 0
+  alter @vsig[acmag] = 1
+end
+
+* THD at the corner's own temperature, as benches/large.sp reads it
+option temp=$corner_temp
+save v(vin) v(vout)
+alter @vsig[sin] = [ 0.4 0.1 20k ]
+tran 20n 300u 0 20n
+set fourgridsize = 2500
+if time[length(time) - 1] > 299.99u
+  fourier 20k v(vout)
+  let thdpct = thd11
+  echo "thd $corner_temp $&thdpct"
+else
+  echo "FAILED: THD transient stopped early"
+end
+echo "done"
+.endc
+
+.end
