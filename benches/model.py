@@ -39,7 +39,7 @@ NGSPICE_TIMEOUT_S = 300
 MODEL_TIMEOUT_S   = 120
 
 # ngspice lines that void a run, besides a non-zero exit
-SPICE_FAULT = re.compile(r"\berror\b|FAILED:|too small|singular", re.IGNORECASE)
+SPICE_FAULT = re.compile(r"error|FAILED:|too small|singular", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
