@@ -147,7 +147,7 @@ def table_file(path, columns):
 # OTA parameters
 # ------------------------------------------------------------------------------
 
-def zero_crossing(spline, vid):
+def zero_crossing(spline):
     roots = [root for root in spline.roots(extrapolate=False) if abs(root) < OFFSET_MAX_V]
     if len(roots) != 1:
         raise BenchError(f"{len(roots)} zero crossings of the output current within {OFFSET_MAX_V * 1e3:g} mV")
@@ -188,7 +188,7 @@ def ota_parameters(run_dir, text):
             for index, name in enumerate(OTAS):
                 column = 3 * set_index + index
                 spline = CubicSpline(vid, ramp[:, 2 + column])
-                offset = zero_crossing(spline, vid)
+                offset = zero_crossing(spline)
                 slope = (held[2, 1 + column] - held[0, 1 + column]) / (2 * GOUT_STEP_V)
                 otas.append({
                     "name": name,
@@ -203,12 +203,14 @@ def ota_parameters(run_dir, text):
 
 
 def ac_at(response, frequency):
+    # Im(Y)/f is nearly flat over the sweep, so it is interpolated in place of Im(Y)
     scale, values = response
     if not scale[0] <= frequency <= scale[-1]:
         raise BenchError(f"{frequency:g} Hz lies outside the OTA's AC sweep")
     log_scale = np.log(scale)
-    return complex(np.interp(np.log(frequency), log_scale, values.real),
-                   np.interp(np.log(frequency), log_scale, values.imag))
+    real = np.interp(np.log(frequency), log_scale, values.real)
+    imag = frequency * np.interp(np.log(frequency), log_scale, values.imag / scale)
+    return complex(real, imag)
 
 
 # ------------------------------------------------------------------------------
@@ -246,6 +248,7 @@ def capacitances(entry, gm3):
     # its own transconductance, whose excess phase reads as a negative
     # capacitance near f0. The model's transconductances are instantaneous, so
     # that term is taken out with gm3's AC transconductance from the block run.
+    # Left in, it puts the model's f0 2.3 to 3 % above the transistors'.
     near = entry["near"]
     omega = 2 * math.pi * near["frequency"]
     y3 = ac_at(gm3["ac"], near["frequency"])
