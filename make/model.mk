@@ -25,3 +25,4 @@ $(MODEL_VERILATOR): $(MODEL_SOURCES)
 	    --Mdir $(@D) -o $(@F) $(MODEL_SOURCES)
 
 test: model
+build: model
