@@ -315,7 +315,7 @@ def run_model(path, thd):
         match = FIGURE_LINE.match(line)
         if match:
             figures[match.group(1)] = match.group(2)
-    wanted = ["f0_khz", "q", "linear_range_mv"] + (["thd_dbc"] if thd else [])
+    wanted = ["f0_khz", "q", "dc_gain_db", "offset_mv", "linear_range_mv"] + (["thd_dbc"] if thd else [])
     values = {}
     for name in wanted:
         try:
@@ -378,6 +378,8 @@ def main():
         ("f0_error_pct", 100 * max(abs(f0_model[c] / f0_transistor[c] - 1) for c in TEMPERATURES)),
         ("f0_nom_khz", f0_model[NOMINAL_C]),
         ("q_nom", model["comp"][NOMINAL_C]["q"]),
+        ("dc_gain_db", model["comp"][NOMINAL_C]["dc_gain_db"]),
+        ("offset_mv", model["comp"][NOMINAL_C]["offset_mv"]),
         ("thd_dbc", thd_model),
         ("thd_transistor_dbc", thd_transistor),
         ("thd_difference_db", thd_model - thd_transistor),
