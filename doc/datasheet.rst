@@ -196,18 +196,19 @@ The rows of the specification are given in the table below.
      - ≤ 40 µA
      - 13.6 µA
      - met
-   * - Model f0 against transistors
+   * - Model f0 against transistors (model)
      - ≤ 2 %
-     - not yet measured
-     - open
-   * - Model THD at 200 mVpp, f0/10 (stretch)
+     - 1.49 % worst (ff_hot)
+     - met
+   * - Model THD at 200 mVpp, f0/10 (model, stretch)
      - ≤ −46 dBc
-     - not yet measured
-     - open
+     - −42.5 (tt), −33.0 (ss_cold), −51.7 (ff_hot)
+     - missed at tt and ss_cold
 
-The project's own rows follow. The last two come from the drawn cells' own
-sign-off runs of the same day (``signoff run signoff/ota.toml`` and
-``signoff run signoff/bias_mirror.toml``), also on the extracted layouts.
+The project's own rows follow. The rows of ota alone and bias_mirror alone
+come from the drawn cells' own sign-off runs of the same day (``signoff run
+signoff/ota.toml`` and ``signoff run signoff/bias_mirror.toml``), also on the
+extracted layouts. The model rows come from the model bench (section 12).
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +266,10 @@ sign-off runs of the same day (``signoff run signoff/ota.toml`` and
      - 1.30 to 1.45
      - 1.340 to 1.383
      -
+   * - Model f0 at tt, 27 C (model)
+     - 194 to 206 kHz
+     - 199.8 kHz
+     - tt only
 
 2.1 Frequency response
 ----------------------
@@ -281,10 +286,9 @@ is 199.5 kHz (tt), 154.9 kHz (ss_cold) and 263.0 kHz (ff_hot).
 
 Note that the stop band does not fall below about −40 dB. A notch lies at
 1.5 MHz (ss_cold) to 2.2 MHz (ff_hot), and above it the response stays at −38
-to −41 dB up to 10 MHz. The floor does not move when the bench's source and
-vcm resistors are changed, so it comes from capacitive feedthrough inside the
-filter. Signals above about 2 MHz are therefore attenuated by about 40 dB at
-most, instead of falling further at 40 dB a decade.
+to −41 dB up to 10 MHz. Signals above about 2 MHz are therefore attenuated by
+about 40 dB at most, instead of falling further at 40 dB a decade (section
+14.4).
 
 3. Temperature behaviour
 ========================
@@ -507,10 +511,12 @@ periods with ngspice ``fourier``. The figures are from the sign-off run of
      - −0.0002
      - −0.045
 
-THD has no row. It is kept for the comparison with the model. The pairs' linear
-range is about ±2nφt, narrowest when cold, while gm2 and gm3 see about ±100 mV
-at 200 mVpp, so the THD stretch row of the model (−46 dBc at f0/10) is not
-expected to be met.
+THD has no row of its own. The model, fed from the same netlist, gives −42.5,
+−33.0 and −51.7 dBc at the same signal, within 0.42 dB of the transistors at
+every corner (section 12), and it carries the stretch row of −46 dBc at f0/10,
+which is missed at tt and ss_cold. The pairs' linear range (1 % from linear) is
+about 18 mV, narrowest when cold, while gm2 and gm3 see about ±100 mV at
+200 mVpp.
 
 8. Noise
 ========
@@ -677,22 +683,38 @@ strip of the pair and fails LVS of ``ota``.
 12. Behavioural model
 =====================
 
-The model is real-number SystemVerilog for Icarus and Verilator. It integrates
-the two nodes of the loop with a fixed step,
+The model (``model/hopsack_biquad.sv``) is real-number SystemVerilog that runs
+in Icarus and Verilator. It advances the two nodes of the loop with a
+fourth-order Runge-Kutta step of 10 ns,
 
-   C1 · dv(n1)/dt = I1(vin − vout + Vos1) − go1 · (v(n1) − vcm)
+   C1 · dv(n1)/dt = T1(vin − vout − Vos1) − go1 · (v(n1) − Vo1)
 
-   C2' · dv(vout)/dt = I2(v(n1) − vcm + Vos2) + I3(vcm − vout + Vos3) − (go2 + go3) · (vout − vcm)
+   C2 · dv(vout)/dt = T2(v(n1) − vcm − Vos2) + T3(vcm − vout − Vos3) − (go2 · (vout − Vo2) + go3 · (vout − Vo3))
 
-where Ik(vid) is the large-signal output current of OTA k against its
-differential input, gok its output conductance, Vosk its offset and C1 and C2'
-the node capacitances. Each of these is taken per temperature and corner from
-block runs that the model bench makes at the same corner, so a change of the
-circuit reaches the model. The model reports f0, Q, DC gain, offset and THD. It
-is also run with a bias current that does not change with temperature (flat
-bias), which shows what the compensation buys (the architecture, section 8).
+where Tk is the large-signal output current of OTA k against its differential
+input (a table of 601 points over ±0.3 V, interpolated by a cubic spline),
+gok its output conductance about the output voltage Vok at which the table was
+taken, Vosk its offset and C1 and C2 the node capacitances. f0 is taken from
+the model's time response to a 1 mV sine at the −90° crossing, Q as
+\|H(f0)\|/\|H(DC)\|, and THD over whole periods of a settled sine. Icarus and
+Verilator give the same figures to 12 digits. The model's own description
+gives its parameter file and how to run it.
 
-The model and its bench are not built yet, so every figure below is missing.
+The ``model`` bench is a command bench (``benches/model.py``) that makes the
+parameters at each corner from block runs of the netlist under sign-off, so a
+change of the circuit reaches the model. At each of the nine temperatures it
+runs the real bias chain loaded by three OTAs, wired at their inputs as in the
+filter, and records each OTA's output current against its input, its output
+conductance and its offset. A second set of three OTAs is run on a pbias that
+is set at each temperature so that every tail carries its 27 C current (flat
+bias). The node capacitances come from an AC two-port of the transistor filter
+at its f0, with gm3's own transconductance taken out of the vout admittance
+(the design failure notes, section 18). The bench then runs the model on each
+parameter file and compares it with the transistor filter of the same run.
+
+The figures below come from ``signoff sim signoff/hopsack_biquad.toml model
+--corner tt,ss_cold,ff_hot`` of 2026-12-23, with the model fed from the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -703,41 +725,73 @@ The model and its bench are not built yet, so every figure below is missing.
      - ss_cold
      - ff_hot
    * - Worst \|model f0 / transistor f0 − 1\| (%), limit 2
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 1.30
+     - 1.16
+     - 1.49
    * - f0 at 27 C (kHz)
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 199.8
+     - 155.6
+     - 259.5
    * - Q at 27 C
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 0.694
+     - 0.685
+     - 0.705
+   * - DC gain at 27 C (dB)
+     - −0.038
+     - −0.039
+     - −0.038
+   * - Output offset at 27 C, no mismatch (mV)
+     - 1.01
+     - 1.06
+     - 0.96
    * - f0 TC_eff (ppm/C)
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 254
+     - 289
+     - 299
    * - f0 TC_eff with flat bias (ppm/C)
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - THD at 200 mVpp, f0/10 (dBc), stretch limit −46
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - THD difference from the transistors (dB)
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - Linear input range (mV)
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 2353
+     - 2289
+     - 2411
+   * - THD at 200 mVpp, 20 kHz (dBc), stretch limit −46
+     - −42.5
+     - −33.0
+     - −51.7
+   * - THD of the transistor filter, same run (dBc)
+     - −42.7
+     - −32.7
+     - −51.3
+   * - THD difference, model minus transistors (dB)
+     - +0.23
+     - −0.24
+     - −0.42
+   * - OTA linear range, 1 % from linear, worst OTA (mV)
+     - 18.7
+     - 18.4
+     - 18.8
 
-The plot of the model's compensated against flat-bias f0 drift is made by
-``make plots`` from the model bench's output of a sign-off run, and is not in
-this datasheet yet.
+The model's f0 lies 1.10 to 1.49 % above the transistors' and its Q 2.0 to
+3.0 % below, over every corner and temperature. Each OTA's transconductance lags by about 14 ns, which the model's
+instantaneous tables cannot carry. The transistor DC gain at 27 C in the ``ac``
+bench of the same day is −0.041 dB (tt), −0.041 dB (ss_cold) and −0.040 dB
+(ff_hot). The model offset is the systematic offset of gm1 alone, because the
+block runs carry no mismatch.
+
+The compensation holds f0 within TC_eff of 254 to 299 ppm/C, while the same
+OTAs on a flat bias drift by 2289 to 2411 ppm/C, about nine times as much. The
+plot below gives both, in percent of the 27 C value.
+
+.. figure:: model_f0_drift.png
+
+   Model f0 against temperature with the PTAT bias and with flat bias, at the
+   three corners, from ``signoff sim`` of the model bench (model fed from the
+   extracted core).
+
+The planted fault ``ref_resistor_short`` makes the reference's generic_po
+segment 10 % short in its schematic, which stays schematic in every run. The
+model's f0 at tt then reads 214.6 kHz (transistors 211.9 kHz) and fails the
+project row that holds the model's f0 at tt within 194 to 206 kHz. This was
+run once by hand in a patched copy of the project, and the sign-off run
+repeats it in its faults check.
 
 13. Reproducing the figures
 ===========================
@@ -833,3 +887,14 @@ TC_eff of f0 under 400 ppm/C. The figures below are from the sign-off run of
 The two differ by at most 3 ppm/C, so the missing coefficient of the head
 moves the drift little in this design. A design with more or shorter high_po
 segments would depend on it far more.
+
+14.4 Stop-band floor
+--------------------
+
+The attenuation stops growing at about 40 dB above 3 MHz. A run of the ``ac``
+deck at tt on the extracted core with every tail switched off (pbias shorted
+to vdd) still passes vin to vout at a flat −46.3 dB from 1 to 9 MHz, so a
+capacitive path through the OTAs' input devices couples the two pins (record
+Stop-band floor). The floor does not move with the bench's source and vcm
+resistors. A system that needs more than 40 dB of alias rejection above 2 MHz
+must add a pole of its own ahead of the ADC.

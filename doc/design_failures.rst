@@ -185,3 +185,19 @@ The reference's cascode, the wide resistor and the extracted core left THD at
 the extracted core, against -42.8, -31.9 and -51.8 dBc on the first design), so
 no change of this round improved it.
 
+
+18. Model f0 above the transistors'
+===================================
+
+The first cut of the model bench took both node capacitances as Im(Y)/ω of
+the filter's node admittance at f0. The model's f0 then lay 2.3 to 3.0 % above
+the transistors' (model bench, extracted core), against the 2 % of the
+model_f0 row. Each OTA's transconductance lags by about 14 ns at f0, and gm3
+is wired from vout to vout, so its lag sits inside the vout admittance and
+reads there as about −0.24 pF. The model's tables have no lag, so that term
+does not belong in C2.
+C2 is now the vout admittance less gm3's own AC transconductance from the
+block run, divided by ω, which is the node's total capacitance (9.94 pF at tt,
+27 C). The error fell to 1.16 to 1.49 %. What is left is the lag of gm1 and
+gm2, which lowers the transistor filter's −90° crossing and which the
+parameter file cannot carry. The same lag puts the model's Q 2.0 to 3.0 % low.
