@@ -698,7 +698,8 @@ taken, Vosk its offset and C1 and C2 the node capacitances. f0 is taken from
 the model's time response to a 1 mV sine at the −90° crossing, Q as
 \|H(f0)\|/\|H(DC)\|, and THD over whole periods of a settled sine. Icarus and
 Verilator give the same figures to 12 digits. The model's own description
-gives its parameter file and how to run it.
+(hopsack-biquad real-number model, sections 2 and 3) gives its parameter file
+and how to run it.
 
 The ``model`` bench is a command bench (``benches/model.py``) that makes the
 parameters at each corner from block runs of the netlist under sign-off, so a
@@ -799,7 +800,11 @@ repeats it in its faults check.
 The plots of this datasheet are made by ``doc/plots.py``, which ``make plots``
 runs on a sign-off run folder (``PLOTS_RUN``, by default
 ``build/signoff/hopsack_biquad``) after redrawing the layout pictures. Each
-plot names in its footer the run folder, the bench and the netlist source.
+plot names in its footer the run folder, the bench and the netlist source. The
+committed response, f0 and drift plots were made from the ``signoff sim``
+folders of the ``ac`` and ``model`` benches at the three corners
+(``build/signoff/hopsack_biquad.sim.ac`` and ``.sim.model``) by
+``doc/plots.py FOLDER --plot NAME``.
 
 14. Caveats
 ===========
