@@ -128,9 +128,10 @@ it.
      - A slip planted in the netlist of a drawn block changes nothing that
        is simulated, because the extracted layout replaces it.
      - serious
-     - A fault meant to move a figure of the model goes into ptat_ref,
-       which stays schematic.
-     - The model fault, not planted yet (listed as open).
+     - The fault that moves a figure of the model makes the generic_po
+       segment of ptat_ref, which stays schematic, 10 % short.
+     - The ``ref_resistor_short`` fault, which puts the model's f0 at tt
+       at 214.6 kHz against ``model_f0_nominal`` (194 to 206 kHz).
    * - R12
      - Dummy fingers tied to their own gate sit on a drain strip, so LVS
        keeps them as extra devices and fails.
