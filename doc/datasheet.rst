@@ -526,8 +526,8 @@ point, with the kit's device noise models. It is referred to vout, with the
 input source as the noise input, and includes the thermal noise of the bench's
 1 kΩ source resistor (4.1 nV/√Hz at 27 C) and 5 kΩ vcm resistor. The figures
 come from ``signoff sim signoff/hopsack_biquad.toml noise --corner CORNER`` at
-each corner, 2026-12-23, on the extracted core. The sign-off run makes them at
-every corner from now on, with no row.
+each corner, 2026-12-23, on the extracted core. The bench has no row, so the
+sign-off run does not run it.
 
 .. list-table::
    :header-rows: 1
@@ -598,8 +598,8 @@ gain of the fundamental starts to fall.
 The output impedance is \|vout\| for a 1 A AC current into vout with the input
 source at AC zero and the 2 pF load in place. The figures come from
 ``signoff sim signoff/hopsack_biquad.toml zout --corner CORNER`` at each corner,
-2026-12-23, on the extracted core. The sign-off run makes them at every corner
-from now on, with no row.
+2026-12-23, on the extracted core. The bench has no row, so the sign-off run
+does not run it.
 
 .. list-table::
    :header-rows: 1
