@@ -559,7 +559,8 @@ in ngspice. A deck that held each of res_generic_po (w = 2 µm, l = 1219 µm),
 res_high_po (w = 0.69 µm, l = 34.6 µm) and res_high_po (w = 0.69 µm,
 l = 300 µm) alone, fed by a current source, was run once outside CI at
 -40, 27 and 125 C at each corner. Every resistor gave 4kTR within 1 ppm of its
-own operating-point resistance, so neither resistor is silent in ``.noise``.
+own operating-point resistance, so neither resistor is silent in ``.noise``
+(record Thermal noise of the poly resistors).
 
 9. Linear input range
 =====================
