@@ -80,6 +80,7 @@ Three further records were run once outside CI, all on the schematic before the 
 
 The following items are open and printed by CI from `signoff/pending`.
 - f0_range at ff_hot: 267.8 kHz on the extracted core against 260 kHz, out of reach after three recorded attempts (best 265.9 kHz). The kit moves its resistors and MIM capacitors together, so the res-low and cap-low corner raises f0 by 30 % at 27 °C, and the residual bow of gm over temperature adds about 5 %. The analysis is in the design failure notes, section 1.
+- The stretch row of f0 TC_eff at tt, 250 against 100 ppm/°C, set by the bow of gm over temperature (design failure notes, section 2).
 - The model's THD stretch row, missed at tt and ss_cold as above.
 - The tail headroom at the ss, 1.62 V, −40 °C crossings, as above.
 - A tool item: the sign-off command accepts a run whose ngspice control section failed to parse (`PPerror`), so `.ci/run` fails on such a line in the sign-off logs in its place.
