@@ -33,6 +33,7 @@ SETS         = ("comp", "flat")
 
 OTA_DECK     = Path("benches/model_ota.sp")
 FILTER_DECK  = Path("benches/model_filter.sp")
+LARGE_DECK   = Path("benches/large.sp")
 MODEL        = Path("build/model/verilator/Vhopsack_biquad_tb")
 
 NGSPICE_TIMEOUT_S = 300
@@ -86,20 +87,19 @@ def write_spiceinit(run_dir, root):
     (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def compose(deck, env, run_dir, preamble=""):
+def compose(deck, env, run_dir):
     # The deck's title line stays first, ahead of the kit and the cells.
     lines = deck.read_text().splitlines(keepends=True)
     text = lines[0]
     text += f".include {env['SIGNOFF_HEADER']}\n"
     text += f".include {env['SIGNOFF_NETLIST']}\n"
-    text += preamble
     text += "".join(lines[1:])
     path = run_dir / deck.name
     path.write_text(text)
     return path
 
 
-def run_ngspice(deck, run_dir):
+def run_ngspice(deck, run_dir, last_line="done"):
     log = run_dir / (deck.stem + ".log")
     started = time.monotonic()
     with open(log, "w") as out:
@@ -117,7 +117,7 @@ def run_ngspice(deck, run_dir):
     faults = [line.strip() for line in text.splitlines() if SPICE_FAULT.search(line)]
     if faults:
         raise BenchError(f"{deck.name}: {faults[0]} (log {log})")
-    if not any(line.strip() == "done" for line in text.splitlines()):
+    if not any(re.fullmatch(last_line, line.strip()) for line in text.splitlines()):
         raise BenchError(f"{deck.name} did not reach its end (log {log})")
     note(f"{deck.name} took {time.monotonic() - started:.0f} s")
     return text
@@ -217,7 +217,7 @@ def ac_at(response, frequency):
 # Transistor filter
 # ------------------------------------------------------------------------------
 
-def filter_figures(run_dir, text, corner_temperature):
+def filter_figures(run_dir, text):
     filters = {int(row[0]): row[1:] for row in echoed(text, "filter")}
     if sorted(filters) != sorted(TEMPERATURES) or any(len(row) != 2 for row in filters.values()):
         raise BenchError(f"model_filter.sp printed f0 and Q for {sorted(filters)}")
@@ -237,10 +237,16 @@ def filter_figures(run_dir, text, corner_temperature):
         if abs(entry["near"]["frequency"] / f0 - 1) > 1e-4 or abs(entry["high"]["frequency"] / HIGH_FREQ_HZ - 1) > 1e-9:
             raise BenchError(f"impedance columns at {celsius} C are not at f0 and {HIGH_FREQ_HZ:g} Hz")
         result[celsius] = entry
-    thd = echoed(text, "thd")
-    if len(thd) != 1 or len(thd[0]) != 2 or int(thd[0][0]) != corner_temperature or thd[0][1] <= 0:
-        raise BenchError("model_filter.sp printed no THD at the corner's temperature")
-    return result, 20 * math.log10(thd[0][1] / 100)
+    return result
+
+
+def large_thd(text):
+    # the large bench itself, at the corner's temperature from the kit header
+    figures = dict(match.groups() for match in map(FIGURE_LINE.match, text.splitlines()) if match)
+    try:
+        return float(figures["thd_dbc"])
+    except (KeyError, ValueError):
+        raise BenchError("large.sp printed no THD")
 
 
 def capacitances(entry, gm3):
@@ -353,9 +359,10 @@ def main():
     # block runs, then the transistor filter
     ota_text = run_ngspice(compose(OTA_DECK, env, run_dir), run_dir)
     otas = ota_parameters(run_dir, ota_text)
-    preamble = f".control\nset corner_temp = {corner_temperature}\n.endc\n"
-    filter_text = run_ngspice(compose(FILTER_DECK, env, run_dir, preamble), run_dir)
-    transistor, thd_transistor = filter_figures(run_dir, filter_text, corner_temperature)
+    filter_text = run_ngspice(compose(FILTER_DECK, env, run_dir), run_dir)
+    transistor = filter_figures(run_dir, filter_text)
+    large_text = run_ngspice(compose(LARGE_DECK, env, run_dir), run_dir, last_line=r"thd_dbc = \S+")
+    thd_transistor = large_thd(large_text)
 
     # parameter files and model runs
     model = {tag: {} for tag in SETS}

@@ -1,12 +1,11 @@
 transistor filter figures for the behavioural model
 * ==============================================================================
-* model_filter.sp  f0, Q, node capacitances and THD of the filter
+* model_filter.sp  f0, Q and node capacitances of the filter
 * ==============================================================================
-* Completed by benches/model.py, which puts the kit header, the cells and the
-* variable corner_temp in front of this deck. It echoes f0, Q and THD, and
-* writes column_T_B_N.txt, the voltages of n1 and vout for a test current
-* into node N (1 for n1, 2 for vout) at temperature T, near f0 (B = 1) and at
-* 10 MHz (B = 2).
+* Completed by benches/model.py, which puts the kit header and the cells in
+* front of this deck. It echoes f0 and Q, and writes column_T_B_N.txt, the
+* voltages of n1 and vout for a test current into node N (1 for n1, 2 for
+* vout) at temperature T, near f0 (B = 1) and at 10 MHz (B = 2).
 
 .include benches/ac_fixture.inc
 
@@ -80,19 +79,6 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   alter @vsig[acmag] = 1
 end
 
-* THD at the corner's own temperature, as benches/large.sp reads it
-option temp=$corner_temp
-save v(vin) v(vout)
-alter @vsig[sin] = [ 0.4 0.1 20k ]
-tran 20n 300u 0 20n
-set fourgridsize = 2500
-if time[length(time) - 1] > 299.99u
-  fourier 20k v(vout)
-  let thdpct = thd11
-  echo "thd $corner_temp $&thdpct"
-else
-  echo "FAILED: THD transient stopped early"
-end
 echo "done"
 .endc
 

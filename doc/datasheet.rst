@@ -712,7 +712,8 @@ is set at each temperature so that every tail carries its 27 C current (flat
 bias). The node capacitances come from an AC two-port of the transistor filter
 at its f0, with gm3's own transconductance taken out of the vout admittance
 (the design failure notes, section 18). The bench then runs the model on each
-parameter file and compares it with the transistor filter of the same run.
+parameter file and compares it with the transistor filter of the same run,
+whose THD comes from the deck of the ``large`` bench run at the corner.
 
 The figures below come from ``signoff sim signoff/hopsack_biquad.toml model
 --corner tt,ss_cold,ff_hot`` of 2026-12-23, with the model fed from the
