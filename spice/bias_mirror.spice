@@ -9,11 +9,11 @@
 * ------------------------------------------------------------------------------
 * Five units of the tail against seven in each transconductor, so the tails
 * carry 7/5 of the sink current.
-xtr1     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtr2     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtr3     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtr4     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtr5     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
+xtr1     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtr2     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtr3     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtr4     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtr5     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
 
 * ------------------------------------------------------------------------------
 * Replica pair device

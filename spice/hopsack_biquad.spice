@@ -10,8 +10,8 @@ xbias  vdd vss vcm nbias pbias  bias_mirror
 
 * integrators and damping
 xgm1   vdd vss vin  vout n1   pbias  ota
-xgm2   vdd vss n1   vcm  vout pbias  ota
-xgm3   vdd vss vcm  vout vout pbias  ota
+xgm2   vdd vss n1   vin  vout pbias  ota
+xgm3   vdd vss vin  vout vout pbias  ota
 
 * C1, 16 units of 1.25 pF
 * MIM top plate on the signal, bottom plate on vss to keep its larger

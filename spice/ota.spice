@@ -7,16 +7,17 @@
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-* Seven units of 21/1.5 (220 um2, about 21 nA/sq): weak inversion keeps the
-* tail saturated down to about 0.1 V, and the area holds the tail mismatch
-* between the three transconductors near 1 %. The bias mirror holds five units.
-xtail1   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtail2   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtail3   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtail4   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtail5   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtail6   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
-xtail7   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=21    l=1.5  ad=6.09    as=6.09    pd=42.58   ps=42.58
+* Seven units of 29.4/2.1 (432 um2, about 21 nA/sq): weak inversion keeps the
+* tail saturated down to about 0.1 V. With gm2 and gm3 both on vin, Q follows
+* their mismatch twice as hard, so the area was doubled at the same W/L to hold
+* Q sigma under 2.5 %. The bias mirror holds five units.
+xtail1   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtail2   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtail3   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtail4   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtail5   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtail6   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+xtail7   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
 
 * ------------------------------------------------------------------------------
 * Input pair
