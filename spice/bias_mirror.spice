@@ -2,7 +2,7 @@
 * bias_mirror.spice  tail bias from nbias with a common-source replica
 * ==============================================================================
 
-.subckt bias_mirror vdd vss vcm nbias pbias
+.subckt bias_mirror vdd vss vcm nbias pbias well
 
 * ------------------------------------------------------------------------------
 * Tail replica
@@ -19,15 +19,16 @@ xtr5     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8
 * Replica pair device
 * ------------------------------------------------------------------------------
 * Six fingers of the pair device near the pair's density, gate on vcm, so csr
-* sits at the tails' common-source voltage. At ff and high temperature pbias
+* sits at the tails' common-source voltage. Its n-well takes the pairs' well
+* bias, so that it tracks their VSG. At ff and high temperature pbias
 * rises above csr less VDSAT and this device leaves saturation. The tails are
 * then far above their knee, and the gap costs about 0.3 % of tail current.
-xpr1     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr2     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr3     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr4     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr5     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr6     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr1     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr2     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr3     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr4     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr5     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr6     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
 
 * ------------------------------------------------------------------------------
 * Cascode sink

@@ -2,7 +2,7 @@
 * ota.spice  PMOS-input transconductor with mirror load
 * ==============================================================================
 
-.subckt ota vdd vss inp inn out pbias
+.subckt ota vdd vss inp inn out pbias well
 
 * ------------------------------------------------------------------------------
 * Tail
@@ -24,16 +24,17 @@ xtail7   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8
 * ------------------------------------------------------------------------------
 * Four fingers of 11.6/1.5 a side (70 um2, about 33 nA/sq at 1 uA). This
 * density puts the reference's resistor mix inside its range at the flattest f0
-* over the three corners, and the tail keeps 44 mV at the 0.5 V input peak at
-* ss, 1.62 V and -40 C. Wells on cs.
-xpa1     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpa2     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpa3     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpa4     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpb1     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpb2     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpb3     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpb4     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+* over the three corners. The pair's n-well is its own port, forward-biased
+* below cs by the well bias so that the tail keeps its current at the 0.5 V
+* input peak when cold.
+xpa1     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpa2     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpa3     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpa4     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpb1     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpb2     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpb3     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpb4     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
 
 * ------------------------------------------------------------------------------
 * Load mirror
