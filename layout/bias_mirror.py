@@ -3,11 +3,14 @@
 # ==============================================================================
 
 from kit import (
-    Canvas, Tie, Unit, gate_bus, net_label, nm, reach_column, ring_around, riser, snap,
-    square_port, strip_track, tap_ring, unit_row, via_stack, COLUMN_MET1, GUARD_MARGIN,
-    HEAD, NWELL_OVER_TAP, PAD_SIZE, PAIR_FINGER, PORT_SQUARE, RING_CLEARANCE, SPINE,
-    TAIL_UNIT, TAP, TRACK, WELL_GAP
+    Canvas, Tie, Unit, gate_bus, net_label, nm, reach_column, ring_around, ring_port, riser,
+    snap, square_port, strip_track, tail_islands, tap_ring, unit_row, via_stack, COLUMN_MET1,
+    GUARD_MARGIN, HEAD, NWELL_OVER_TAP, PAD_SIZE, PAIR_FINGER, PORT_SQUARE, RING_CLEARANCE,
+    SPINE, TAIL_UNIT, TAP, TRACK, WELL_GAP
 )
+
+REPLICA_UNITS   = 5
+REPLICA_FINGERS = 6
 
 SINK_FINGER     = Unit(width=8.0, length=4.0)
 CASCODE_FINGER  = Unit(width=8.0, length=1.5)
@@ -48,27 +51,21 @@ def draw_bias_mirror():
     well_y = cascode.y1 + HEAD + TRACK + 1500
     row_y = well_y + well_edge + HEAD + TRACK
 
-    # tail replica, drawn as the ota tail with five units
+    # tail replica, drawn as the ota tail
     tail_x = TAP + GUARD_MARGIN + well_edge
-    tail_islands = [
-        ["vdd", Tie("vdd"), "vdd", "pbias", "csr", "pbias", "vdd", "pbias", "csr", "pbias",
-         "vdd", "pbias", "csr"],
-        ["vdd", Tie("vdd"), "vdd"],
-    ]
-    tail = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands, "pmos", "bottom")
+    tail = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands(REPLICA_UNITS, "csr"),
+                    "pmos", "bottom")
     tail_ring = ring_around(canvas, tail.outline(), "n")
 
-    # replica pair in a well of its own on csr, dummies as in the ota pair
+    # replica pair in a well of its own, dummies as in the ota pair
     gap_x = tail_ring.x1 + NWELL_OVER_TAP
     pbias_x = gap_x + WELL_GAP // 4
     csr_x = gap_x + 3 * WELL_GAP // 4
     pair_x = gap_x + WELL_GAP + well_edge
-    pair_islands = [
-        ["csr", Tie("csr"), "csr"],
-        ["csr", "vcm", "pbias", "vcm", "csr", "vcm", "pbias", "vcm", "csr", "vcm", "pbias",
-         "vcm", "csr"],
-        ["csr", Tie("csr"), "csr"],
-    ]
+    fingers = ["csr"]
+    for index in range(REPLICA_FINGERS):
+        fingers += ["vcm", "pbias" if index % 2 == 0 else "csr"]
+    pair_islands = [["csr", Tie("csr"), "csr"], fingers, ["csr", Tie("csr"), "csr"]]
     pair = unit_row(canvas, PAIR_FINGER, pair_x, row_y, pair_islands, "pmos", "bottom",
                     tie_side="bottom")
     pair_ring = ring_around(canvas, pair.outline(), "n")
@@ -126,11 +123,11 @@ def draw_bias_mirror():
     gate_bus(canvas, [tail], "pbias", *tail_bus, label_x, pbias_x + SPINE / 2)
 
     # pair wiring
-    pair_pbias_y = pair.y0 + 2200
-    pair_csr_y = pair.y0 + 5800
+    pair_height = pair.y1 - pair.y0
+    pair_pbias_y = pair.y0 + snap(pair_height / 5)
+    pair_csr_y = pair.y0 + snap(pair_height / 2)
     strip_track(canvas, [pair], "pbias", pair_pbias_y, pbias_x - SPINE / 2, pair.x1)
     strip_track(canvas, [pair], "csr", pair_csr_y, csr_x - SPINE / 2, pair.x1)
-    via_stack(canvas, pair_ring.left(), pair_csr_y, "li", "met2")
     vcm_bus = pair.bus_span("bottom")
     vcm_x = pair_ring.x1 + NWELL_OVER_TAP + WELL_GAP // 2
     gate_bus(canvas, [pair], "vcm", *vcm_bus, pair.x0, vcm_x + 200)
@@ -158,6 +155,7 @@ def draw_bias_mirror():
     square_port(canvas, "nbias", "met2", edge, (nbias_y0 + nbias_y1) / 2)
     square_port(canvas, "vss", "met2", guard.x0 + TAP + 600, band["vss"])
     square_port(canvas, "vcm", "met2", vcm_x, sum(vcm_bus) / 2)
+    ring_port(canvas, "well", pair_ring)
 
     # The testbenches probe csr, which keeps its name under a layout fault
     # only with a label.

@@ -448,6 +448,16 @@ def ring_around(canvas, outline, kind, clearance=RING_CLEARANCE):
                     x1 + clearance + TAP, y1 + clearance + TAP, kind)
 
 
+def ring_port(canvas, net, ring):
+    """Port on met2 at the middle of a ring's top side, stacked down to its li."""
+    x = snap((ring.x0 + ring.x1) / 2)
+    y = ring.y1 - TAP / 2
+    via_stack(canvas, x, y, "li", "met2")
+    half = PORT_SQUARE / 2
+    canvas.box("met2", x - half, y - half, x + half, y + half)
+    square_port(canvas, net, "met2", x, y)
+
+
 def merge_outlines(*outlines):
     return (min(o[0] for o in outlines), min(o[1] for o in outlines),
             max(o[2] for o in outlines), max(o[3] for o in outlines))
@@ -466,7 +476,7 @@ class Unit:
     length: float
 
 
-TAIL_UNIT    = Unit(width=21.0, length=1.5)
+TAIL_UNIT    = Unit(width=29.4, length=2.1)
 PAIR_FINGER  = Unit(width=11.6, length=1.5)
 LOAD_FINGER  = Unit(width=4.0, length=6.0)
 
@@ -474,6 +484,17 @@ LOAD_FINGER  = Unit(width=4.0, length=6.0)
 def unit_row(canvas, unit, x, y, islands, kind, head_side, tie_side="top"):
     return mos_row(canvas, x, y, nm(unit.width), nm(unit.length), islands, kind,
                    head_side, tie_side)
+
+
+def tail_islands(units, drain):
+    """Tail units in one island on pbias, sources and drains alternating,
+    with a vdd dummy at each end."""
+    nets = ["vdd", Tie("vdd"), "vdd"]
+    for index in range(units):
+        nets += ["pbias", drain if index % 2 == 0 else "vdd"]
+    if nets[-1] == "vdd":
+        return [nets + [Tie("vdd"), "vdd"]]
+    return [nets, ["vdd", Tie("vdd"), "vdd"]]
 
 
 # ------------------------------------------------------------------------------

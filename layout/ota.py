@@ -4,12 +4,31 @@
 
 from kit import (
     Canvas, Tie, gate_bus, islands_width, merge_outlines, net_label, nm, ring_around,
-    riser, snap, square_port, strip_track, tap_ring, unit_row, via_stack, GUARD_MARGIN,
-    HEAD, LOAD_FINGER, NWELL_OVER_TAP, PAD_SIZE, PAIR_FINGER, PORT_SQUARE, RING_CLEARANCE,
-    SPINE, TAIL_UNIT, TAP, TRACK, WELL_GAP
+    ring_port, riser, snap, square_port, strip_track, tail_islands, tap_ring, unit_row,
+    via_stack, GUARD_MARGIN, HEAD, LOAD_FINGER, NWELL_OVER_TAP, PAD_SIZE, PAIR_FINGER,
+    PORT_SQUARE, RING_CLEARANCE, SPINE, TAIL_UNIT, TAP, TRACK, WELL_GAP
 )
 
+TAIL_UNITS    = 7
+PAIR_FINGERS  = 4       # a side, half of them in each row
 ROW_GAP       = 1600    # between the two pair rows, over the shared inn bus
+
+PLUS          = ("mir", "inp")
+MINUS         = ("out", "inn")
+
+
+def pair_islands(first, second):
+    """One pair row between cs dummies. Drain strips alternate between the
+    two sides, starting with first at the left end, and every source strip
+    is cs."""
+    if PAIR_FINGERS % 2:
+        raise ValueError("the pair needs an even finger count for its two rows")
+    sides = [first if index % 2 == 0 else second for index in range(PAIR_FINGERS // 2 + 1)]
+    nets = [sides[0][0]]
+    for left, right in zip(sides, sides[1:]):
+        nets += [left[1], "cs", right[1], right[0]]
+    dummy = ["cs", Tie("cs"), "cs"]
+    return [dummy, nets, dummy]
 
 
 def draw_ota():
@@ -30,31 +49,17 @@ def draw_ota():
 
     # tail row, heads down on the pbias bus and dummies tied to vdd
     tail_x = TAP + GUARD_MARGIN + well_edge
-    tail_islands = [
-        ["vdd", Tie("vdd"), "vdd", "pbias", "cs", "pbias", "vdd", "pbias", "cs", "pbias",
-         "vdd", "pbias", "cs", "pbias", "vdd", "pbias", "cs"],
-        ["vdd", Tie("vdd"), "vdd"],
-    ]
-    tail = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands, "pmos", "bottom")
+    tail = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands(TAIL_UNITS, "cs"), "pmos",
+                    "bottom")
     tail_ring = ring_around(canvas, tail.outline(), "n")
 
     # input pair, ABBA over BAAB with cs dummies on islands of their own
     pair_x = tail_ring.x1 + NWELL_OVER_TAP + WELL_GAP + well_edge
     pair_height = nm(PAIR_FINGER.width)
-    lower_islands = [
-        ["cs", Tie("cs"), "cs"],
-        ["out", "inn", "cs", "inp", "mir", "inp", "cs", "inn", "out"],
-        ["cs", Tie("cs"), "cs"],
-    ]
-    upper_islands = [
-        ["cs", Tie("cs"), "cs"],
-        ["mir", "inp", "cs", "inn", "out", "inn", "cs", "inp", "mir"],
-        ["cs", Tie("cs"), "cs"],
-    ]
-    lower = unit_row(canvas, PAIR_FINGER, pair_x, row_y, lower_islands, "pmos",
+    lower = unit_row(canvas, PAIR_FINGER, pair_x, row_y, pair_islands(MINUS, PLUS), "pmos",
                      {"inn": "top", "inp": "bottom"}, tie_side="bottom")
     upper_y = row_y + pair_height + ROW_GAP
-    upper = unit_row(canvas, PAIR_FINGER, pair_x, upper_y, upper_islands, "pmos",
+    upper = unit_row(canvas, PAIR_FINGER, pair_x, upper_y, pair_islands(PLUS, MINUS), "pmos",
                      {"inp": "top", "inn": "bottom"}, tie_side="top")
     pair_ring = ring_around(canvas, merge_outlines(lower.outline(), upper.outline()), "n")
 
@@ -66,9 +71,10 @@ def draw_ota():
 
     # guard ring around everything
     inp_x = pair_ring.x1 + NWELL_OVER_TAP + 1000
+    wells_top = max(tail_ring.y1, pair_ring.y1) + NWELL_OVER_TAP
     guard = tap_ring(canvas, 0, 0,
                      max(inp_x + SPINE, load.x1) + GUARD_MARGIN + TAP,
-                     pair_ring.y1 + NWELL_OVER_TAP + GUARD_MARGIN + TAP, "p")
+                     wells_top + GUARD_MARGIN + TAP, "p")
 
     # tail wiring
     tail_vdd_y = tail.y0 + snap(2 * (tail.y1 - tail.y0) / 3)
@@ -82,9 +88,10 @@ def draw_ota():
     pbias_y0, pbias_y1 = tail.bus_span("bottom")
     gate_bus(canvas, [tail], "pbias", pbias_y0, pbias_y1, label_x, tail.x1)
 
-    # pair wiring
-    rows = (("lower", lower, {"out": 9400, "cs": 5800, "mir": 2200}),
-            ("upper", upper, {"mir": 9400, "cs": 5800, "out": 2200}))
+    # pair wiring, the cs track passing over the ring without a contact
+    near, middle, far = (snap(pair_height * share) for share in (0.2, 0.5, 0.8))
+    rows = (("lower", lower, {"out": far, "cs": middle, "mir": near}),
+            ("upper", upper, {"mir": far, "cs": middle, "out": near}))
     track_y = {}
     for name, row, offsets in rows:
         for net, offset in offsets.items():
@@ -92,8 +99,6 @@ def draw_ota():
             track_y[(name, net)] = y
             x0 = cs_x - SPINE if net == "cs" else row.x0
             strip_track(canvas, [row], net, y, x0, row.x1)
-            if net == "cs":
-                via_stack(canvas, pair_ring.left(), y, "li", "met2")
 
     inp_top = upper.bus_span("top")
     inp_bottom = lower.bus_span("bottom")
@@ -118,8 +123,8 @@ def draw_ota():
     gate_bus(canvas, [load], "mir", *mir_bus, load.x0, load.x1)
 
     # risers
-    mir_x = lower.x0 + 3400
-    out_x = lower.x1 - 3400
+    mir_x = lower.x0 + snap((lower.x1 - lower.x0) / 4)
+    out_x = lower.x1 - snap((lower.x1 - lower.x0) / 4)
     riser(canvas, cs_x, [tail_cs_y, track_y[("lower", "cs")], track_y[("upper", "cs")]])
     riser(canvas, mir_x, [track_y[("load", "mir")], (mir_bus[0] + mir_bus[1]) / 2,
                           track_y[("lower", "mir")], track_y[("upper", "mir")]])
@@ -137,6 +142,7 @@ def draw_ota():
                 (inn_span[0] + inn_span[1]) / 2)
     square_port(canvas, "out", "met3", out_x,
                 (track_y[("load", "out")] + track_y[("lower", "out")]) / 2)
+    ring_port(canvas, "well", pair_ring)
 
     # The testbenches probe cs. The label keeps its name in the extraction
     # even when the match fails, as under a layout fault.
