@@ -5,13 +5,21 @@
 .subckt hopsack_biquad vdd vss vin vcm vout
 
 * bias chain
-xref   vdd vss nbias            ptat_ref
-xbias  vdd vss vcm nbias pbias  bias_mirror
+* The replica's gate is on vin, so the tails hold their current wherever the
+* input's level puts the pairs' common source.
+xref   vdd vss nbias                 ptat_ref
+xbias  vdd vss vin nbias pbias wellr  bias_mirror
 
 * integrators and damping
-xgm1   vdd vss vin  vout n1   pbias  ota
-xgm2   vdd vss n1   vin  vout pbias  ota
-xgm3   vdd vss vin  vout vout pbias  ota
+xgm1   vdd vss vin  vout n1   pbias well1  ota
+xgm2   vdd vss n1   vin  vout pbias well2  ota
+xgm3   vdd vss vin  vout vout pbias well3  ota
+
+* pair well bias, one for each well
+xwb1   vdd vss pbias well1  well_bias
+xwb2   vdd vss pbias well2  well_bias
+xwb3   vdd vss pbias well3  well_bias
+xwbr   vdd vss pbias wellr  well_bias
 
 * C1, 16 units of 1.25 pF
 * MIM top plate on the signal, bottom plate on vss to keep its larger

@@ -1,0 +1,55 @@
+* ==============================================================================
+* well_bias.spice  forward bias of one input pair's n-well
+* ==============================================================================
+
+.subckt well_bias vdd vss pbias well
+
+* ------------------------------------------------------------------------------
+* Sink
+* ------------------------------------------------------------------------------
+* A sub-nanoamp copy of the tail bias pulls the well down. When hot the pair's
+* source junction takes it and sets its own forward voltage, about 40 mV at
+* 125 C. Keep the sink far under 0.1 % of the tail, because the forward
+* junction is also the emitter of a vertical PNP to the substrate, which the
+* kit's MOS model leaves out.
+xsrc1    s1     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ stack of four, about 1/250 of a tail unit
+xsrc2    s2     pbias  s1     vdd    sky130_fd_pr__pfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xsrc3    s3     pbias  s2     vdd    sky130_fd_pr__pfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xsrc4    sd     pbias  s3     vdd    sky130_fd_pr__pfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xsd1     sd     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58    $ four diodes against one sink, 4:1 down
+xsd2     sd     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
+xsd3     sd     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
+xsd4     sd     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
+xsink    lx     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* ------------------------------------------------------------------------------
+* Clamp
+* ------------------------------------------------------------------------------
+* The sink reaches the well only through xlim, whose gate is on pbias. When
+* the junction cannot carry the sink (cold), the well falls until xlim carries
+* no more than the bleed, so it settles one low-density VSG above pbias. The
+* forward bias is then the tail's VSG less xlim's VSG less the tail's own VSD:
+* it grows as the tail runs out of headroom and is gone at 1.8 V and 27 C.
+* Where the tail has more headroom than that (ff, 1.98 V) the well ends up
+* above cs, a mild reverse bias. The bleed must stay far above the junction
+* leakage, or the clamp level drifts with it.
+xlim     lx     pbias  well   well   sky130_fd_pr__pfet_01v8 w=20    l=0.5  ad=5.8     as=5.8     pd=40.58   ps=40.58   $ short and wide, for a low VSG at the bleed
+xbn      bp     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about half of the sink
+xbp      bp     bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
+xbleed   well   bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* cw_well holds an estimate of the pair's n-well to substrate capacitance as
+* well, which the schematic of ota leaves out.
+
+cw_well  well   vss  150f
+cw_sd    sd     vss  2f
+cw_lx    lx     vss  2f
+cw_bp    bp     vss  2f
+cw_s1    s1     vss  1f
+cw_s2    s2     vss  1f
+cw_s3    s3     vss  1f
+
+.ends well_bias
