@@ -16,10 +16,10 @@ xgm2   vdd vss n1   vin  vout pbias well2  ota
 xgm3   vdd vss vin  vout vout pbias well3  ota
 
 * pair well bias, one for each well
-xwb1   vdd vss pbias well1  well_bias
-xwb2   vdd vss pbias well2  well_bias
-xwb3   vdd vss pbias well3  well_bias
-xwbr   vdd vss pbias wellr  well_bias
+xwb1   vdd vss pbias vin  well1  well_bias
+xwb2   vdd vss pbias vin  well2  well_bias
+xwb3   vdd vss pbias vin  well3  well_bias
+xwbr   vdd vss pbias vin  wellr  well_bias
 
 * C1, 16 units of 1.25 pF
 * MIM top plate on the signal, bottom plate on vss to keep its larger

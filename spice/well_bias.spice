@@ -2,7 +2,7 @@
 * well_bias.spice  forward bias of one input pair's n-well
 * ==============================================================================
 
-.subckt well_bias vdd vss pbias well
+.subckt well_bias vdd vss pbias level well
 
 * ------------------------------------------------------------------------------
 * Sink
@@ -25,15 +25,13 @@ xsink    lx     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0
 * ------------------------------------------------------------------------------
 * Clamp
 * ------------------------------------------------------------------------------
-* The sink reaches the well only through xlim, whose gate is on pbias. When
-* the junction cannot carry the sink (cold), the well falls until xlim carries
-* no more than the bleed, so it settles one low-density VSG above pbias. The
-* forward bias is then the tail's VSG less xlim's VSG less the tail's own VSD:
-* it grows as the tail runs out of headroom and is gone at 1.8 V and 27 C.
-* Where the tail has more headroom than that (ff, 1.98 V) the well ends up
-* above cs, a mild reverse bias. The bleed must stay far above the junction
-* leakage, or the clamp level drifts with it.
-xlim     lx     pbias  well   well   sky130_fd_pr__pfet_01v8 w=20    l=0.5  ad=5.8     as=5.8     pd=40.58   ps=40.58   $ short and wide, for a low VSG at the bleed
+* The sink reaches the well only through xlim, whose gate is on the pair's
+* input level. When the junction cannot carry the sink (cold), the well falls
+* until xlim carries no more than the bleed, so it settles one low-density VSG
+* above the input, about 0.18 V below cs at -40 C. The level follows neither
+* vdd nor the input, which keeps f0 off both. The bleed must stay far above
+* the junction leakage, or the clamp level drifts with it.
+xlim     lx     level  well   well   sky130_fd_pr__pfet_01v8 w=1     l=8    ad=0.29    as=0.29    pd=2.58    ps=2.58    $ sets the cold forward bias, just enough for 78 mV of tail VSD
 xbn      bp     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about half of the sink
 xbp      bp     bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
 xbleed   well   bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
