@@ -24,7 +24,7 @@ cload   vout    0  2p
 * results live in the constant plot, so every analysis sees them
 setplot const
 let overshoot = vector(2)
-let f0ref     = vector(3)
+let f0ref     = 0
 let tailref   = vector(3)
 let f0worst   = 0
 let tailworst = 0

@@ -32,7 +32,7 @@ xsink    lx     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0
 * vdd nor the input, which keeps f0 off both. The bleed must stay far above
 * the junction leakage, or the clamp level drifts with it.
 xlim     lx     level  well   well   sky130_fd_pr__pfet_01v8 w=1     l=8    ad=0.29    as=0.29    pd=2.58    ps=2.58    $ sets the cold forward bias, just enough for 78 mV of tail VSD
-xbn      bp     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about half of the sink
+xbn      bp     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about a quarter of the sink
 xbp      bp     bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
 xbleed   well   bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
 

@@ -20,3 +20,16 @@ The OTA's open-loop gain stays within 46.1 to 48.1 dB at every crossing, and the
 Every block starts and works at every crossing. The tail headroom misses the project's 40 mV row at ss, 1.62 V and -40 C, with 37.7 mV at typical passives and 33.2 mV with res and cap low (39.0 and 34.4 mV before the reference's cascode). The locked ss_cold corner pairs ss with res high, so it does not show this. The filter still does its job there: the gain at 200 mVpp is within 0.02 dB of unity, and THD is -36.7 and -40.7 dBc, better than the -32.6 dBc of the ss_cold corner itself. The 40 mV row stays, and the crossing miss is listed as open.
 
 The cascoded reference holds the pair's drains at one voltage, so at 1.62 V it carries 3 to 4 % more current than before, where the K device's low drain voltage had pulled it down. f0 at ss, 1.62 V, -40 C with res and cap low therefore reaches 264.8 kHz, above the 260 kHz of the f0 range, by the same res-low and cap-low mechanism that keeps that row out of reach at ff_hot.
+
+## 3. Well forward bias and the levels bench
+
+After the pairs' n-wells were given their forward bias, the bias replica's gate was moved to vin and the reference's mix was retuned (lhpo 8 µm, lgpo 1724 µm), the two ss, 1.62 V, -40 C crossings were run again on 2026-12-23, from the schematic with estimated wire loads, with `signoff sim runs/crossings/crossings.toml BENCH --corner ss_cold_low,ss_passive_low -j 2 --out /tmp/well_f2_x_BENCH` for the benches levels, ac, startup, headroom, large, step and ref. The configuration now lists well_bias as a cell and holds the levels and step benches. The other two crossings were not run.
+
+The table gives each bench's main figures at the two crossings.
+
+| Crossing | f0 (kHz) | TC_eff (ppm/C) | Q | f0 level change (%) | Q with held levels | tail hold (%) | step overshoot (%) | tail VSD at 0.5 V (mV) | THD (dBc) | settle (%) | idd (uA) | TC_ref (ppm/K) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, typical passives | 193.46..202.64 | 287.5 | 0.70002..0.70109 | 0.429 | 0.69824..0.70171 | 0.167 | 4.05..4.09 | 79.0 | -70.8 | 0.098 | 11.435 | 1990.8 |
+| ss, 1.62 V, -40 C, res and cap low | 248.36..261.83 | 328.6 | 0.71298..0.71403 | 0.476 | 0.71051..0.71531 | 0.241 | 4.53..4.57 | 72.2 | -74.8 | 0.340 | 13.235 | 1977.7 |
+
+The gain at 200 mVpp is -0.042 and -0.037 dB, the plain 10 mV step overshoots 4.08 and 4.56 %, and the reference runs at both crossings. The tails now hold their current at the 0.5 V input within 0.25 % at both crossings, and the tail VSD there clears the 40 mV row by 32 mV or more, so the earlier headroom miss at these crossings no longer occurs. f0 with res and cap low still reaches 261.8 kHz at -40 C, above the 260 kHz of the f0 range.
