@@ -8,12 +8,15 @@
 xref   vdd vss nbias            ptat_ref
 xbias  vdd vss vcm nbias pbias  bias_mirror
 
-* integrators and damping
-xgm1   vdd vss vin  vout n1   pbias  ota
-xgm2   vdd vss n1   vin  vout pbias  ota
-xgm3   vdd vss vin  vout vout pbias  ota
+* input pole, all three vin inputs on its output
+xpole  vss vin vinf  input_pole
 
-* C1, 16 units of 1.25 pF
+* integrators and damping
+xgm1   vdd vss vinf vout n1   pbias  ota
+xgm2   vdd vss n1   vinf vout pbias  ota
+xgm3   vdd vss vinf vout vout pbias  ota
+
+* C1, 14 units of 1.25 pF
 * MIM top plate on the signal, bottom plate on vss to keep its larger
 * parasitic off the integrating node.
 xc1_1  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
@@ -30,23 +33,21 @@ xc1_11 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc1_12 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc1_13 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc1_14 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_15 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_16 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
-* C2, 8 pF less the inputs and junctions on vout
+* C2, 3 units
+* The input pole's lag raises Q, so C2 with the load and the inputs on vout
+* comes to about 0.4 of C1 instead of half.
 xc2_1  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc2_2  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc2_3  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc2_4  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc2_5  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc2_6  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
 * estimated wire loads
 cw_n1    n1    vss  60f
 cw_vout  vout  vss  80f
 cw_nbias nbias vss  20f
 cw_pbias pbias vss  40f
-cw_vin   vin   vss  30f
+cw_vin   vin   vss  20f
+cw_vinf  vinf  vss  30f
 cw_vcm   vcm   vss  40f
 
 .ends hopsack_biquad
