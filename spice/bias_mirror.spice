@@ -22,12 +22,12 @@ xtr5     csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8
 * sits at the tails' common-source voltage. At ff and high temperature pbias
 * rises above csr less VDSAT and this device leaves saturation. The tails are
 * then far above their knee, and the gap costs about 0.3 % of tail current.
-xpr1     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr2     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr3     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr4     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr5     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpr6     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+xpr1     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr2     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr3     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr4     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr5     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr6     pbias  vcm    csr    csr    sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
 
 * ------------------------------------------------------------------------------
 * Cascode sink

@@ -22,18 +22,20 @@ xtail7   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* Four fingers of 11.6/1.5 a side (70 um2, about 33 nA/sq at 1 uA). This
+* Four fingers of 8.2/1.06 a side (35 um2, about 33 nA/sq at 1 uA). This
 * density puts the reference's resistor mix inside its range at the flattest f0
-* over the three corners, and the tail keeps 44 mV at the 0.5 V input peak at
+* over the three corners, and the tail keeps 50 mV at the 0.5 V input peak at
 * ss, 1.62 V and -40 C. Wells on cs.
-xpa1     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpa2     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpa3     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpa4     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpb1     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpb2     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpb3     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
-xpb4     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=11.6  l=1.5  ad=3.364   as=3.364   pd=23.78   ps=23.78
+* The gate area was halved at the same W/L because the gates couple the input
+* through cs into vout above the passband. The offset stays near 7 mV.
+xpa1     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpa2     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpa3     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpa4     mir    inp    cs     cs     sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpb1     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpb2     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpb3     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpb4     out    inn    cs     cs     sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
 
 * ------------------------------------------------------------------------------
 * Load mirror
