@@ -1,6 +1,6 @@
 # Stop band and interferer
 
-The filter's stop band is set by an RC pole (`input_pole`, 52.4 kΩ of res_high_po and five 1.25 pF MIM units) that sits between the vin pin and all three transconductor inputs that take the input (gm1's +, gm2's − and gm3's +, on the one node vinf). Without it, the response levels off at about −33 dB above 3 MHz, and a 200 mVpp interferer moves vout's DC level by up to 11.6 mV. With it, the worst gain from 5 to 100 MHz is −46.8 dB and the interferer's shift stays under 0.2 mV at every corner. The pole's phase at f0 was taken up by new C1 and C2 counts and a 4.5 % higher reference current.
+The filter's stop band is set by two means. An RC pole (`input_pole`, 52.4 kΩ of res_high_po and five 1.25 pF MIM units) sits between the vin pin and all three transconductor inputs that take the input (gm1's +, gm2's − and gm3's +, on the one node vinf), and each pair finger has half its former gate area at the same W/L (8.2/1.06 against 11.6/1.5, four fingers a side as before). Without them, the response levels off at about −33 dB above 3 MHz, and a 200 mVpp interferer moves vout's DC level by up to 11.6 mV. With them, the worst gain from 5 to 100 MHz is −53.6 dB and the interferer's shift stays under 0.15 mV at every corner. The pole's phase at f0 was taken up by new C1 and C2 counts and the reference's current.
 
 Every run below was made on 2026-12-23 on the schematic (`--schematic`, estimated wire loads), with the sign-off command's corners (tt 1.8 V 27 °C, ss_cold ss 1.62 V −40 °C res and cap high, ff_hot ff 1.98 V 125 °C res and cap low). The bench `stopband` sweeps −40, 27 and 125 °C inside the deck. The command for each bench was
 
@@ -8,7 +8,7 @@ Every run below was made on 2026-12-23 on the schematic (`--schematic`, estimate
 signoff sim signoff/hopsack_biquad.toml BENCH --corner tt,ss_cold,ff_hot --schematic --out /tmp/stop_BENCH
 ```
 
-with `--samples 30` for `match`. "Before" is the design of the vin-referenced filter with seven-unit tails (no pole, C1 16 and C2 6 units, lhpo 34.6 µm, lgpo 1219 µm) with the two new benches added. "After" is the design as committed here.
+with `--samples 30` for `match`. "Before" is the design of the vin-referenced filter with seven-unit tails (no pole, C1 16 and C2 6 units, lhpo 34.6 µm, lgpo 1219 µm) with the two new benches added. "After" is the design as committed here (pole, smaller pair, C1 14 and C2 3 units, lhpo 33.61 µm, lgpo 1185 µm).
 
 ## 1. The floor on the extracted core
 
@@ -60,55 +60,61 @@ The trials below were made with `ac` at tt and ff_hot (and all three where noted
 | l = 145, 4 units | 14 / 3 | 1 | 187.6 | 0.720 | 241 / – / 281 | −47.3 |
 | l = 110, 5 units | 14 / 3 | 1 | 190.6 | 0.715 | 243 / – / 282 | −46.8 |
 | l = 110, 5 units | 14 / 3 | 0.957 | 197.2 | 0.717 | 256 / 219 / 297 | −46.8 |
+| l = 110, 5 units, pair 8.2/1.06 | 14 / 3 | 0.957 | 199.0 | 0.712 | 211 / 177 / 246 | −53.6 |
+| l = 110, 5 units, pair 8.2/1.06 | 14 / 3 | 0.9715 | 196.6 | 0.711 | 206 / 173 / 242 | −53.6 |
 
-The reference current is the costly knob. Raising it by about 20 % (lengths 0.818) to win f0 back with the larger capacitors put TC_eff up by 50 to 65 ppm/°C at every corner and took `f0_tc_mismatch` at tt to 430.8 ppm/°C (30 samples), over its 400 ppm/°C. The pole itself lowers TC_eff slightly, most at ss_cold. The retune was therefore made mainly with the capacitors: fewer C1 units raise f0, and a smaller C2 lowers C2'/C1 against the Q that the pole adds. A smaller C2' raises the coupled floor (it is a capacitive division onto vout), which the larger pole capacitor pays back. The last line was kept. It leaves 1.8 dB of margin at ff_hot and needs 4.5 % more reference current, with the 22 MIM units of the former C1 and C2 now shared among C1 (14), C2 (3) and the pole (5).
+The reference current is the costly knob. Raising it by about 20 % (lengths 0.818) to win f0 back with the larger capacitors put TC_eff up by 50 to 65 ppm/°C at every corner and took `f0_tc_mismatch` at tt to 430.8 ppm/°C (30 samples), over its 400 ppm/°C. The pole itself lowers TC_eff slightly, most at ss_cold. The retune was therefore made mainly with the capacitors: fewer C1 units raise f0, and a smaller C2 lowers C2'/C1 against the Q that the pole adds. A smaller C2' raises the coupled floor (it is a capacitive division onto vout), which the larger pole capacitor pays back. The pole of 52.4 kΩ and five units left 1.8 dB of margin at ff_hot with 4.5 % more reference current, with the 22 MIM units of the former C1 and C2 now shared among C1 (14), C2 (3) and the pole (5).
+
+Halving the pair's gate area at the same W/L then lowered the floor by a further 6.8 dB at ff_hot, because the coupling runs through two gate capacitances in series (the driven device's into cs, the other device's out to vout). It also lowered TC_eff at every corner and gave the tails more headroom at ss_cold, while the offset rose from 4.85 to 6.88 mV (|mean| + 3 sigma at tt), inside the 10 mV budget. With the smaller gates f0 rose to 199.0 kHz, so both reference lengths were raised again, to 0.9715 of their values before the pole (the last line, which was kept). The pole was not made smaller to spend the new margin, so that the extracted layout's wiring has room.
 
 The pole measured in a scratch copy of the `stopband` deck (the −3 dB point of vinf against vin, and vinf's phase at 197 kHz) is given below at 27 °C. It carries the gate and wire load of vinf besides the MIM units.
 
 | Corner | Pole (kHz) | Phase at 197 kHz |
 |---|---|---|
-| tt | 461 | −23.6° |
-| ss_cold | 368 | −29.0° |
-| ff_hot | 597 | −18.4° |
+| tt | 471 | −23.1° |
+| ss_cold | 375 | −28.3° |
+| ff_hot | 613 | −18.0° |
 
-## 4. After the pole and the retune
+## 4. After the pole, the smaller pair and the retune
 
 The table gives the figures of the committed design at each corner. Temperature figures are the range over the swept temperatures.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| stopband_db, −40 / 27 / 125 °C range (dB) | −51.8 to −49.8 | −54.7 to −53.5 | −48.8 to −46.8 |
-| interferer_dc_mv at 1 MHz | −0.044 | −0.185 | −0.035 |
-| interferer_dc_mv at 10 MHz | −0.015 | −0.018 | −0.014 |
-| f0 at 27 °C (kHz) | 197.2 | 154.8 | 255.6 |
-| f0 over −40 to 125 °C (kHz) | 196.6 to 205.0 | 154.6 to 160.2 | 254.1 to 266.6 |
-| Q at 27 °C | 0.717 | 0.704 | 0.731 |
-| TC_eff (ppm/°C) | 256 | 219 | 297 |
-| step overshoot (%) | 0.66 | 0.46 | 0.93 |
-| THD, 200 mVpp at 20 kHz (dBc) | −71.8 | −47.8 | −64.3 |
-| output noise, 10 Hz to 200 kHz (µVrms) | 47.3 | 45.3 | 46.2 |
-| supply current (µA) | 14.3 | 10.3 | 20.2 |
-| tail VSD at the 0.5 V input (mV) | 341.7 | 40.4 | 694.2 |
+| stopband_db, −40 / 27 / 125 °C range (dB) | −58.4 to −56.3 | −61.2 to −60.0 | −55.7 to −53.6 |
+| interferer_dc_mv at 1 MHz | −0.040 | −0.143 | −0.035 |
+| interferer_dc_mv at 10 MHz | −0.012 | −0.016 | −0.010 |
+| f0 at 27 °C (kHz) | 196.6 | 154.2 | 255.0 |
+| f0 over −40 to 125 °C (kHz) | 196.5 to 203.2 | 154.2 to 158.6 | 254.5 to 264.7 |
+| Q at 27 °C | 0.711 | 0.700 | 0.725 |
+| TC_eff (ppm/°C) | 206 | 173 | 242 |
+| step overshoot (%) | 0.44 | 0.28 | 0.63 |
+| THD, 200 mVpp at 20 kHz (dBc) | −71.2 | −52.3 | −64.0 |
+| output noise, 10 Hz to 200 kHz (µVrms) | 48.4 | 46.7 | 46.8 |
+| supply current (µA) | 14.0 | 10.2 | 19.8 |
+| reference current at 27 °C (µA) | 1.548 | 1.132 | 2.171 |
+| tail VSD at the 0.5 V input (mV) | 356.3 | 50.6 | 708.8 |
+| OTA open-loop gain over temperature (dB) | 44.9 to 46.7 | 45.0 to 46.5 | 44.7 to 46.9 |
 
-The same benches before the pole gave f0 at ff_hot up to 270.9 kHz, step overshoot 4.0 / 3.6 / 4.4 %, THD −70.5 / −47.1 / −64.3 dBc, noise 49.7 / 47.1 / 47.7 µVrms, supply current 13.6 µA at tt and a tail VSD of 42.0 mV at ss_cold. The lower overshoot is the pole's own low-pass acting on the step. The filter's f0 at ff_hot still misses the specification's 260 kHz by 6.6 kHz (it missed by 10.9 kHz before). The tail VSD row keeps only 0.4 mV at ss_cold, because of the 4.5 % more current.
+The same benches before the pole gave f0 at ff_hot up to 270.9 kHz, step overshoot 4.0 / 3.6 / 4.4 %, THD −70.5 / −47.1 / −64.3 dBc, noise 49.7 / 47.1 / 47.7 µVrms, supply current 13.6 µA at tt and a tail VSD of 42.0 mV at ss_cold. The lower overshoot is the pole's own low-pass acting on the step. The filter's f0 at ff_hot still misses the specification's 260 kHz by 4.7 kHz (it missed by 10.9 kHz before). The rows of `ac_heads`, `startup`, `ref`, `supply` and `ota` were met at all three corners.
 
-The 30-sample `match` runs (`--samples 30 -j 2`) gave the figures below, before and after.
+The 30-sample `match` runs (`--samples 30 -j 2`, one corner a run) gave the figures below, before and after.
 
 | Corner | Q sigma/mean (%) | Offset \|mean\| + 3 sigma (mV) | TC_eff \|mean\| + 3 sigma (ppm/°C) |
 |---|---|---|---|
 | tt, before | 2.19 | 4.85 | 342.8 |
-| tt, after | 1.06 | 5.48 | 359.7 |
+| tt, after | 1.05 | 6.88 | 296.5 |
 | ss_cold, before | 2.31 | 5.03 | 392.4 |
-| ss_cold, after | 1.13 | 5.65 | 316.4 |
-| ff_hot, before | 2.07 | not printed alone | 410.3 |
-| ff_hot, after | 1.00 | not printed alone | 404.8 |
+| ss_cold, after | 1.12 | 7.06 | 241.9 |
+| ff_hot, before | 2.07 | not run alone | 410.3 |
+| ff_hot, after | 0.99 | 6.65 | 339.2 |
 
-The Q spread halved with the pole in place. The cause was not analysed.
+The Q spread halved once the pole was in place, before the pair was changed (1.06 % at tt with the pole alone). The cause was not analysed.
 
 ## 5. Noise of the pole resistor
 
-The resistor measures 52.4 kΩ at tt and 27 °C (operating point of its head and body). Its thermal noise is 29.5 nV/√Hz at the input, which the filter passes to vout in its pass band. A scratch copy of the `noise` deck at tt, with the resistor replaced by a noiseless one of the same value, gave 45.8 µVrms from 10 Hz to 200 kHz against 47.3 µVrms with it, so the resistor adds 11.9 µVrms in quadrature.
+The resistor measures 52.4 kΩ at tt and 27 °C (operating point of its head and body). Its thermal noise is 29.5 nV/√Hz at the input, which the filter passes to vout in its pass band. A scratch copy of the `noise` deck at tt, with the resistor replaced by a noiseless one of the same value, gave 46.9 µVrms from 10 Hz to 200 kHz against 48.4 µVrms with it, so the resistor adds 11.8 µVrms in quadrature.
 
 ## 6. Not run
 
-The extracted core was not run with the pole, because the drawn `ota` and `bias_mirror` do not match the netlists of this branch. The pole, C1 and C2 are not drawn. The model bench fails its rows after this change (its f0 at tt reads 285.7 kHz against 197.2 kHz on the transistors), because the real-number model has no input pole. The smaller pair gate area was not tried.
+The extracted core was not run with these changes, because the drawn `ota` and `bias_mirror` still have the former pair fingers and do not match the netlists. The pole, C1 and C2 are not drawn. The model bench fails its rows after this change (with the pole alone, its f0 at tt read 285.7 kHz against 197.2 kHz on the transistors), because the real-number model has no input pole. The crossings were not run.
