@@ -477,7 +477,7 @@ class Unit:
 
 
 TAIL_UNIT    = Unit(width=29.4, length=2.1)
-PAIR_FINGER  = Unit(width=11.6, length=1.5)
+PAIR_FINGER  = Unit(width=8.2, length=1.06)
 LOAD_FINGER  = Unit(width=4.0, length=6.0)
 
 
