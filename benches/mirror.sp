@@ -9,6 +9,8 @@ bias mirror of hopsack_biquad at rest
 .include spice/ptat_ref.spice
 .include spice/bias_mirror.spice
 .include spice/ota.spice
+.include spice/well_bias.spice
+.include spice/input_pole.spice
 
 * supply and sources, input at rest
 vdd     vdd     0  {vdd}
@@ -27,8 +29,10 @@ cload   vout    0  2p
 .control
 save @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id] @m.xsense1.msky130_fd_pr__pfet_01v8[id] v(xdut.xbias.csr) v(xdut.xgm1.cs)
 
-* Each point is its own power-up, so no point rests on an op of a
-* self-biased loop. Both currents are averaged over the last 20 us.
+* vdd is a plain DC source, so each point starts from the operating point
+* that ngspice finds at that temperature. The guard below voids a point whose
+* reference did not reach its running state. Both currents are averaged over
+* the last 20 us.
 foreach celsius -40 -20 0 27 45 65 85 105 125
   option temp=$celsius
   tran 0.2u 150u

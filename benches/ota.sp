@@ -5,10 +5,12 @@ transconductor testbench
 
 .param vdd=1.8
 
-* The bias chain stays schematic where ota is signed off alone. Where the
-* configuration lists these blocks as cells, its copies replace these.
+* The bias chain and the well bias stay schematic where ota is signed off
+* alone. Where the configuration lists these blocks as cells, its copies
+* replace these.
 .include spice/ptat_ref.spice
 .include spice/bias_mirror.spice
+.include spice/well_bias.spice
 
 * ------------------------------------------------------------------------------
 * Supply and reference
@@ -22,7 +24,7 @@ xref    vdd     0       nbias   ptat_ref
 vvcm    vcm_src 0       0.4
 rvcm    vcm_src vcm     1k
 
-xbias   vdd     0       vcm     nbias   pbias   bias_mirror
+xbias   vdd     0       cm_in   nbias   pbias   wellr   bias_mirror
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -36,7 +38,7 @@ en      inn_src cm_in   vid     0       -0.5
 rinp    inp_src inp     1k
 rinn    inn_src inn     1k
 
-xdut    vdd_dut 0       inp     inn     out     pbias   ota
+xdut    vdd_dut 0       inp     inn     out     pbias   well    ota
 
 * Output held at 0.4 V: the inductor shorts it at DC and opens it for AC,
 * and the resistor holds it during the transient, where the inductor cannot.
@@ -51,10 +53,16 @@ vhold   out_h   0       0.4
 * Two input gates of the other transconductors and the MIM capacitance on out.
 * Their outputs are held by bench sources so that their tails sit at the
 * real operating point on pbias.
-xload1  vdd     0       out     vcm     load1   pbias   ota
-xload2  vdd     0       vcm     out     load2   pbias   ota
+xload1  vdd     0       out     vcm     load1   pbias   well1   ota
+xload2  vdd     0       vcm     out     load2   pbias   well2   ota
 vload1  load1   0       0.4
 vload2  load2   0       0.4
+
+* Pair wells, each on its own well bias as in the filter
+xwb     vdd     0       pbias   cm_in   well    well_bias
+xwb1    vdd     0       pbias   cm_in   well1   well_bias
+xwb2    vdd     0       pbias   cm_in   well2   well_bias
+xwbr    vdd     0       pbias   cm_in   wellr   well_bias
 
 xcl1    out     0       sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcl2    out     0       sky130_fd_pr__cap_mim_m3_1 w=35 l=35
