@@ -5,10 +5,11 @@
 .subckt hopsack_biquad vdd vss vin vcm vout
 
 * bias chain
-* The replica's gate is on the filtered input, so the tails hold their current
-* wherever the input's level puts the pairs' common source.
-xref   vdd vss nbias                  ptat_ref
-xbias  vdd vss vinf nbias pbias wellr  bias_mirror
+* The replica's gate stays on vcm. On the input it tracked the pairs' level
+* better, but it also put the signal on pbias, which lags there, and f0 then
+* followed vdd by 2 %/V at ff_hot.
+xref   vdd vss nbias                 ptat_ref
+xbias  vdd vss vcm nbias pbias wellr  bias_mirror
 
 * input pole, all three vin inputs on its output
 xpole  vss vin vinf  input_pole
