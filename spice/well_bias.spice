@@ -31,7 +31,7 @@ xsink    lx     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0
 * above the input, about 0.18 V below cs at -40 C. The level follows neither
 * vdd nor the input, which keeps f0 off both. The bleed must stay far above
 * the junction leakage, or the clamp level drifts with it.
-xlim     lx     level  well   well   sky130_fd_pr__pfet_01v8 w=3     l=8    ad=0.87    as=0.87    pd=6.58    ps=6.58    $ sets the cold forward bias, with margin over the 78 mV of tail VSD
+xlim     lx     level  well   well   sky130_fd_pr__pfet_01v8 w=20    l=2    ad=5.8     as=5.8     pd=40.58   ps=40.58    $ about 0.23 V of cold forward bias, so the tails keep about 100 mV at the 0.5 V input at ss, 1.62 V, -40 C
 xbn      bp     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about a quarter of the sink
 xbp      bp     bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
 xbleed   well   bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
