@@ -10,8 +10,8 @@
 * Retune both lengths together to keep I_ref at 1.57 uA (tt, 27 C). More high_po
 * raises TC_ref. lgpo must stay above zero because the kit model rejects l = 0.
 
-.param lhpo = 33.11    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
-.param lgpo = 1167     $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
+.param lhpo = 32.92    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
+.param lgpo = 1160     $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
 
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 1:8
