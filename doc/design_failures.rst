@@ -3,7 +3,7 @@ hopsack-biquad design failure notes
 =======================================
 
 Each note gives what failed while the filter was built, its cause and its fix.
-Figures are from the schematic.
+Figures are from the schematic unless a note says otherwise.
 
 1. f0 at ff_hot above its range
 ===============================
@@ -14,15 +14,20 @@ alone moved f0 from 198.1 to 266.9 kHz (+35 %). The reference current rises
 16.8 % with a 0.5 um generic_po and 1.7 % with the transistors, gm follows the
 current almost linearly in weak inversion, and the MIM capacitors fall 11 %
 with the 2 pF load fixed. The residual bow of gm over temperature then adds 4
-to 6 %. With the nominal at its lowest allowed value (194 kHz) the corner alone
-reaches 261 kHz at 27 C, so the row is missed even with no bow at all. The
-plan's budget assumed a gm exponent of 0.6 to 0.95 and a resistor corner of
-15 %. The pairs cannot run deeper in inversion at 1.62 V with a 0.4 V input.
+to 6 %. The plan's budget assumed a gm exponent of 0.6 to 0.95 and a resistor
+corner of 15 %. The pairs cannot run deeper in inversion at 1.62 V with a
+0.4 V input.
 
 Drawing the generic_po 2 um wide (-13.6 % at res low) and cascoding the
 reference pair brought the top down to 265.9 kHz (schematic), with f0 at ff_hot
 still 30 % above tt at 27 C. The three attempts are recorded in
-``runs/f0_range``, and the row stays out of reach.
+``runs/f0_range``. The row was then declared out of reach on the argument that
+a 194 kHz nominal alone reaches 261 kHz at 27 C, which was an arithmetic slip:
+with the wide resistor the corner gives 194 x 255.8 / 197.4 = 251.4 kHz, which
+leaves room for a bow of about 3 %. With the input pole, the well bias and the
+retune of the third revision (notes 19 to 22) the bow at ff_hot fell to 3.3 %,
+and the row is met on the extracted core at 259.9 kHz with f0 at tt at
+194.4 kHz. Both margins are under 0.2 %.
 
 2. Bow of f0 over temperature
 =============================
@@ -201,3 +206,67 @@ block run, divided by ω, which is the node's total capacitance (9.94 pF at tt,
 27 C). The error fell to 1.16 to 1.49 %. What is left is the lag of gm1 and
 gm2, which lowers the transistor filter's −90° crossing and which the
 parameter file cannot carry. The same lag puts the model's Q 2.0 to 3.0 % low.
+
+19. f0 and Q following the input's level
+========================================
+
+gm2 and gm3 took vcm as their reference, so an input held away from 0.4 V
+steered both pairs away from balance. At tt f0 fell from 197.4 kHz at 0.4 V to
+140.9 kHz at 0.5 V (Q 1.01), and at ss_cold and -40 C to 89.9 kHz, and a 10 mV
+step from 0.5 V overshot 17.8 % (extracted core). Every bench held the input
+at 0.4 V, so no row saw it. The same pairs carried the output's whole swing
+(about ±100 mV at 200 mVpp, against a 1 % linear range of about 12 mV), which
+set the THD at -42.7, -32.7 and -51.3 dBc.
+gm2's − input and gm3's + input now take the input, so the pairs see only the
+loop's error. The ``levels`` bench holds f0, Q, the tails and the step with the
+input at 0.3 and 0.5 V at every corner. THD is -68.3, -62.8 and -62.5 dBc on
+the extracted core.
+
+20. Stop band levelling off at -39 dB
+=====================================
+
+From 3 to 100 MHz the response stayed near -39 dB at tt (-33 dB once gm3 also
+took the input), because the input moves each pair's common-source node
+through its gate capacitance and that node moves vout through the other
+device's gate. The pairs also rectify what reaches their gates: a 200 mVpp
+interferer at 10 MHz shifted vout's DC level by -11.6 mV at ss_cold
+(schematic). A capacitor on the common-source nodes lowered the floor but made
+the shift several times worse. An RC pole (52 kohm and 6.25 pF) ahead of all
+three input connections and a pair of half the gate area at the same density
+brought the worst stop band to -55.8 dB and the shift to a fraction of a
+millivolt. The pole's phase at f0 (about 23 degrees) was taken up by C1 and C2
+(14 and 3 units, from 16 and 6) and by the reference current.
+
+21. Headroom row passing a starved tail
+=======================================
+
+The headroom row asked for 40 mV of tail VSD with the input at 0.5 V and read
+42.2 mV at ss_cold, while that tail carried 12.9 % less than at rest. A
+weak-inversion tail needs about 4 phi_t, about 78 mV at -40 C, and its
+geometry does not move that knee. The requirement is now held on the current
+(``tail_hold`` ≤ 2 %), and each pair's n-well is forward-biased below its
+common source by a bias that falls with temperature, which gives the tails
+111 mV at ss_cold. The first clamp of the well bias (1/8) gave too little when
+cold once the bias replica's gate went back to vcm: tail_hold read 2.18 and
+2.68 % at the ss, 1.62 V, -40 C crossings. A clamp of 20/2 gives about 0.23 V
+of forward bias when cold and brings them to about 1.5 and 1.8 %.
+
+22. f0 range argument
+=====================
+
+The out-of-reach argument for the f0 range rested on the slip described in
+note 1. The range was met in this revision without a change aimed at it. Its
+margin (0.05 % at ff_hot, -40 C) comes from the bow left by the bias, which
+the curvature-corrected reference of the next revision is meant to reduce.
+
+23. Bias replica's gate on the input
+====================================
+
+Moving the bias replica's gate from vcm to the input held the tails within
+0.12 % at ss_cold with the input at 0.5 V, but it also put the signal on
+pbias. pbias carries the gates of 22 tail units and follows the replica loop
+with a lag, and at ff_hot the replica device leaves saturation at 1.98 V, so
+f0 then moved with vdd by 2.06 %/V on the extracted core against the 2 %/V of
+the f0_line row (0.35 %/V with the gate on vcm, schematic). The gate went back
+to vcm, and the wider well clamp of note 21 recovers the tail hold.
+

@@ -9,7 +9,9 @@ The findings below come from a review of the plan made before design work,
 from the kit's model cards and a DC sweep of pfet_01v8, from a second review of
 the plan, whose cases are S1 to S3, and from a review of the plan for closing
 the corners and drawing the core, made by reading the landed netlists, benches
-and the sign-off command's documentation (R10 to R14). The table below gives
+and the sign-off command's documentation (R10 to R14), and from a review of
+the first release with runs on its extracted core and of the revised plan
+(R15 to R21). The table below gives
 each finding that held, its severity, the fix and the test or run that covers
 it.
 
@@ -156,6 +158,69 @@ it.
        drain strip of the pair, which opens that finger's drain.
      - Fault ``ota_drain_contacts`` in the ota configuration, caught by
        LVS.
+   * - R15
+     - gm2 and gm3 referenced to vcm are steered by a quasi-static input:
+       at tt f0 fell from 197.4 to 140.9 kHz (Q 1.01) with the input at
+       0.5 V, and a 10 mV step from 0.5 V overshot 17.8 %.
+     - serious
+     - gm2's − input and gm3's + input take the input, so every pair sits
+       balanced at any level and gm2 and gm3 see only the loop's error.
+     - ``levels`` bench with its rows f0_level, q_level, tail_hold and
+       level_step_overshoot at every corner, and the ``thd`` row.
+   * - R16
+     - The response levelled off at about −39 dB from 3 to 100 MHz
+       through each pair's common-source node and gate capacitance, and
+       the pairs rectified an interferer into a DC shift of vout.
+     - serious
+     - An RC pole (52 kohm high_po, 6.25 pF MIM) ahead of all three input
+       connections, and the pair's gate area halved at the same density.
+       C1, C2 and the reference current were retuned for the pole's
+       phase.
+     - ``stopband`` row (≤ −45 dB from 5 to 100 MHz) at every corner and
+       the ``interferer`` figures that CI prints at every corner.
+   * - R17
+     - The 40 mV headroom row passed a tail that carried 12.9 % less than
+       at rest, with 42.2 mV of VSD at ss_cold and a 0.5 V input.
+     - serious
+     - The requirement is held on the current itself. The headroom row
+       stays as well.
+     - ``tail_hold`` row (≤ 2 %) at every corner, and the ss, 1.62 V,
+       −40 C crossings in the crossing record.
+   * - R18
+     - The out-of-reach argument for the f0 range used 261 kHz where
+       194 × 255.8 / 197.4 gives 251.4 kHz.
+     - serious
+     - The argument was corrected and out_of_reach taken off. With the
+       pole, the well bias and the retune the range is met on the
+       extracted core, with 0.05 % of margin at ff_hot.
+     - ``f0_range`` and ``f0_nominal`` rows on the extracted core.
+   * - R19
+     - With gm2 and gm3 both on the input, a gm2–gm3 mismatch leaves a
+       term in the numerator, so Q follows that mismatch twice as hard.
+     - serious
+     - The tails were given twice the area at the same W/L before
+       anything was redrawn (Q σ 2.59 % to 2.19 % on the schematic at
+       tt). With the pole in, Q σ is 1.24 % on the extracted core.
+     - ``q_sigma`` at tt, and the 30-sample runs at ss_cold and ff_hot in
+       the mismatch record.
+   * - R20
+     - A capacitor on the common-source nodes lowered the stop band but
+       made the interferer's DC shift several times worse.
+     - serious
+     - No such capacitor is used. The input pole keeps the interferer
+       out of the pairs.
+     - ``stopband`` row and the ``interferer`` figures at every corner.
+   * - R21
+     - Neither the tail's geometry, nor a lower pair density, nor a fixed
+       well forward bias gives the tails their headroom at the 0.5 V
+       input when cold, and the OTA had no well port.
+     - serious
+     - Each pair's n-well has its own port and its own well bias, a
+       sub-nanoamp sink through a clamp on the input level. The forward
+       bias is about 0.23 V when cold and 45 mV at 125 C, and the
+       junction current stays under 0.04 % of the tail.
+     - The well current record at −40, 27 and 125 C at ss and ff,
+       ``tail_hold`` and ``f0_tc`` at every corner.
 
 The second review's case S3 (no level matches the reference) did not hold for
 this kit. The measured coefficient that holds gm flat runs from about 800 to
