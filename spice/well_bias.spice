@@ -8,7 +8,7 @@
 * Sink
 * ------------------------------------------------------------------------------
 * A sub-nanoamp copy of the tail bias pulls the well down. When hot the pair's
-* source junction takes it and sets its own forward voltage, about 40 mV at
+* source junction takes it and sets its own forward voltage, about 45 mV at
 * 125 C. Keep the sink far under 0.1 % of the tail, because the forward
 * junction is also the emitter of a vertical PNP to the substrate, which the
 * kit's MOS model leaves out.
@@ -28,10 +28,10 @@ xsink    lx     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0
 * The sink reaches the well only through xlim, whose gate is on the pair's
 * input level. When the junction cannot carry the sink (cold), the well falls
 * until xlim carries no more than the bleed, so it settles one low-density VSG
-* above the input, about 0.18 V below cs at -40 C. The level follows neither
+* above the input, about 0.24 V below cs at -40 C. The level follows neither
 * vdd nor the input, which keeps f0 off both. The bleed must stay far above
 * the junction leakage, or the clamp level drifts with it.
-xlim     lx     level  well   well   sky130_fd_pr__pfet_01v8 w=20    l=2    ad=5.8     as=5.8     pd=40.58   ps=40.58    $ about 0.23 V of cold forward bias, so the tails keep about 100 mV at the 0.5 V input at ss, 1.62 V, -40 C
+xlim     lx     level  well   well   sky130_fd_pr__pfet_01v8 w=20    l=2    ad=5.8     as=5.8     pd=40.58   ps=40.58    $ about 0.24 V of cold forward bias, so the tails keep about 100 mV at the 0.5 V input at ss, 1.62 V, -40 C
 xbn      bp     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about a quarter of the sink
 xbp      bp     bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
 xbleed   well   bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
