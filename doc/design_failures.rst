@@ -248,7 +248,7 @@ geometry does not move that knee. The requirement is now held on the current
 common source by a bias that falls with temperature, which gives the tails
 111 mV at ss_cold. The first clamp of the well bias (1/8) gave too little when
 cold once the bias replica's gate went back to vcm: tail_hold read 2.18 and
-2.68 % at the ss, 1.62 V, -40 C crossings. A clamp of 20/2 gives about 0.23 V
+2.68 % at the ss, 1.62 V, -40 C crossings. A clamp of 20/2 gives about 0.24 V
 of forward bias when cold and brings them to about 1.5 and 1.8 %.
 
 22. f0 range argument

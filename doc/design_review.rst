@@ -217,7 +217,7 @@ it.
      - serious
      - Each pair's n-well has its own port and its own well bias, a
        sub-nanoamp sink through a clamp on the input level. The forward
-       bias is about 0.23 V when cold and 45 mV at 125 C, and the
+       bias is about 0.24 V when cold and 45 mV at 125 C, and the
        junction current stays under 0.04 % of the tail.
      - The well current record at −40, 27 and 125 C at ss and ff,
        ``tail_hold`` and ``f0_tc`` at every corner.
