@@ -23,6 +23,8 @@ The cascoded reference holds the pair's drains at one voltage, so at 1.62 V it c
 
 ## 3. Well forward bias and the levels bench
 
+This section records an intermediate state that was not kept: the bias replica's gate later went back to vcm, the input pole and the smaller pair came in, and the mix was retuned again. Section 4 gives the circuit as built.
+
 After the pairs' n-wells were given their forward bias, the bias replica's gate was moved to vin and the reference's mix was retuned (lhpo 8 µm, lgpo 1724 µm), the two ss, 1.62 V, -40 C crossings were run again on 2026-12-23, from the schematic with estimated wire loads, with `signoff sim runs/crossings/crossings.toml BENCH --corner ss_cold_low,ss_passive_low -j 2 --out /tmp/well_f2_x_BENCH` for the benches levels, ac, startup, headroom, large, step and ref. The configuration now lists well_bias as a cell and holds the levels and step benches. The other two crossings were not run.
 
 The table gives each bench's main figures at the two crossings.
@@ -33,3 +35,30 @@ The table gives each bench's main figures at the two crossings.
 | ss, 1.62 V, -40 C, res and cap low | 248.36..261.83 | 328.6 | 0.71298..0.71403 | 0.476 | 0.71051..0.71531 | 0.241 | 4.53..4.57 | 72.2 | -74.8 | 0.340 | 13.235 | 1977.7 |
 
 The gain at 200 mVpp is -0.042 and -0.037 dB, the plain 10 mV step overshoots 4.08 and 4.56 %, and the reference runs at both crossings. The tails now hold their current at the 0.5 V input within 0.25 % at both crossings, and the tail VSD there clears the 40 mV row by 32 mV or more, so the earlier headroom miss at these crossings no longer occurs. f0 with res and cap low still reaches 261.8 kHz at -40 C, above the 260 kHz of the f0 range.
+
+## 4. Third revision as built
+
+With gm2 and gm3 on the input, the input pole, the pair of 8.2/1.06 fingers, the tails of 29.4/2.1, the well bias with its 20/2 clamp, the bias replica's gate on vcm and the mix at lhpo 32.92 µm and lgpo 1160 µm, every crossing was run again on 2026-12-23 on the extracted core (`ota` and `bias_mirror` from their extracted layouts, the rest schematic), with
+
+```
+signoff sim runs/crossings/crossings.toml BENCH -j 3 --out /tmp/r/x_BENCH
+```
+
+for ref, ota, ac and startup at all four crossings, and with `--corner ss_cold_low,ss_passive_low` for headroom, large, levels, step and stopband. The configuration now names both layouts and lists the input pole as a cell and the stopband bench.
+
+The table gives the figures at the two ss, 1.62 V, −40 C crossings. A range runs over the swept temperatures.
+
+| Crossing | f0 (kHz) | TC_eff (ppm/C) | Q | f0 level change (%) | tail hold (%) | step overshoot, levels (%) | tail VSD at 0.5 V (mV) | THD (dBc) | gain (dB) | stop band (dB) | settle (%) | idd (uA) | TC_ref (ppm/K) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical passives | 194.81..200.39 | 173.7 | 0.717..0.721 | 1.06 | 1.55 | 0.52..0.54 | 104.8 | −64.7 | −0.069 | −58.8 | 0.195 | 12.05 | 2084 |
+| res and cap low | 252.71..261.38 | 208.2 | 0.731..0.734 | 1.29 | 1.81 | 0.81..0.85 | 98.4 | −66.1 | −0.055 | −56.4 | 0.373 | 14.05 | 2069 |
+
+The figures at the other two crossings are given below.
+
+| Crossing | f0 (kHz) | TC_eff (ppm/C) | OTA gain (dB) | settle (%) | idd (uA) | TC_ref (ppm/K) |
+|---|---|---|---|---|---|---|
+| ff, 1.62 V, 125 C | 193.66..198.86 | 162.8 | 44.80..46.44 | 0.225 | 17.38 | 2090 |
+| ff, 1.98 V, 125 C, res and cap high | 152.04..156.92 | 194.3 | 44.83..46.14 | 0.274 | 15.17 | 2100 |
+
+The reference runs at every crossing and the start-up branch carries at most 0.0051 nA after release. Every row of the filter is met at every crossing except the f0 range at ss, 1.62 V, −40 C with res and cap low, where f0 reaches 261.38 kHz at −40 C against 260 kHz. It is the res-low and cap-low corner with the cold end of the bow, as at ff_hot, where the margin is 0.05 %. The miss is listed among the open items. The tails hold their current within 1.81 % at the 0.5 V input at both ss crossings, against the 2 % of the tail_hold row, which first read 2.18 and 2.68 % there with a 1/8 clamp and set the clamp's final size.
+
