@@ -115,6 +115,17 @@ The Q spread halved once the pole was in place, before the pair was changed (1.0
 
 The resistor measures 52.4 kΩ at tt and 27 °C (operating point of its head and body). Its thermal noise is 29.5 nV/√Hz at the input, which the filter passes to vout in its pass band. A scratch copy of the `noise` deck at tt, with the resistor replaced by a noiseless one of the same value, gave 46.9 µVrms from 10 Hz to 200 kHz against 48.4 µVrms with it, so the resistor adds 11.8 µVrms in quadrature.
 
-## 6. Not run
+## 6. On the extracted core
 
-The extracted core was not run with these changes, because the drawn `ota` and `bias_mirror` still have the former pair fingers and do not match the netlists. The pole, C1 and C2 are not drawn. The model bench fails its rows after this change (with the pole alone, its f0 at tt read 285.7 kHz against 197.2 kHz on the transistors), because the real-number model has no input pole. The crossings were not run.
+Once `ota` and `bias_mirror` were redrawn with the smaller pair and the well port, and the well bias, the bias replica's gate on vcm and the final mix were in, the figures were taken on the extracted core on 2026-12-23. The stop band comes from the sign-off run (`signoff run signoff/hopsack_biquad.toml`), the interferer from `signoff sim signoff/hopsack_biquad.toml interferer --corner tt,ss_cold,ff_hot -j 3`, and the noise from `signoff sim signoff/hopsack_biquad.toml noise --corner tt`.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest gain from 5 to 100 MHz over −40, 27 and 125 C (dB) | −58.4 | −61.4 | −55.8 |
+| interferer shift of vout's average, worst of 1 and 10 MHz (mV) | −0.125 | −0.142 | −0.190 |
+
+The output noise at tt is 267.6 nV/√Hz at 1 kHz, 101.7 nV/√Hz at 20 kHz and 48.8 µVrms from 10 Hz to 200 kHz (an estimate from `.noise`). The crossings are in the crossing record, section 4, where the stop band is −58.8 and −56.4 dB at the two ss, 1.62 V, −40 C crossings.
+
+## 7. Not run
+
+The pole, C1 and C2 are not drawn, so their wiring is estimated.
