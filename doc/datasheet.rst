@@ -18,27 +18,71 @@ without a trim.
 -----------------
 
 The filter is a two-integrator loop of three identical OTAs and two grounded
-MIM capacitors.
+MIM capacitors, fed through an RC pole. gm2 and gm3 take the filtered input
+(vinf) as their reference, so at DC every pair sits balanced at any input level
+and gm2 and gm3 see only the loop's error.
 
 ::
 
-            gm1                 gm2
-   vin ──►(+)──┐          n1 ──►(+)──┐
-   vout ─►(−)──┴──► n1    vcm ─►(−)──┴──► vout
-                    │                     │  ◄──(out)── gm3: (+) vcm, (−) vout
-                   C1 20 pF              C2 7.5 pF + 2 pF load
-   ptat_ref ══ nbias ══► bias_mirror ══ pbias ══► tails of gm1, gm2 and gm3
+     input_pole             gm1                    gm2
+   vin ──52 kΩ──┬── vinf    vinf ──►(+)──┐         n1 ───►(+)──┐
+                │           vout ──►(−)──┴──► n1   vinf ──►(−)──┴──► vout
+                │                             │                      │  ◄──(out)── gm3: (+) vinf, (−) vout
+            6.25 pF                         C1 17.5 pF             C2 3.75 pF + 2 pF load
+                │
+               vss
 
-With C2' = C2 + Cload + Cpar (about 10 pF) and gm1 = gm2 = gm3 = gm, the
-transfer function is
+   ptat_ref ══ nbias ══► bias_mirror (replica gate on vcm) ══ pbias ══► tails of gm1, gm2 and gm3
+   well_bias (four, level on vinf) ══► n-well of each OTA pair and of the replica pair
 
-   H(s) = gm1·gm2 / (C1·C2'·s² + gm3·C1·s + gm1·gm2),
+The connections of the three OTAs are listed below.
 
-so ω0 = gm/√(C1·C2') and Q = √(C2'/C1). f0 = 200 kHz needs gm = 17.8 µS. At
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 50
+
+   * - OTA
+     - + input
+     - − input
+     - Output
+   * - gm1
+     - vinf
+     - vout
+     - n1, with C1 to vss
+   * - gm2
+     - n1
+     - vinf
+     - vout, with C2 and the load to vss
+   * - gm3
+     - vinf
+     - vout
+     - vout (damping)
+
+C1 is 14 and C2 is 3 units of 1.25 pF MIM (17.5 and 3.75 pF). With C2' = C2 +
+Cload + Cpar, gm1 = gm2 = gm3 = gm and P(s) the input pole, the transfer
+function is
+
+   H(s) = P(s)·gm1·gm2 / (C1·C2'·s² + gm3·C1·s + gm1·gm2).
+
+The vin terms of gm2 and gm3 cancel when the two match. f0 is read where the
+phase of vout crosses −90° and Q as \|H(f0)\|/\|H(DC)\|, as the specification
+defines them, so the pole's phase (about 23° at f0, tt) is part of both. The C1
+and C2 counts and the reference current were chosen with the pole in place. At
 DC gm1 integrates until vout equals vin, so the DC gain is 1 − 1/A1 and the
 output offset is that of gm1 alone.
 
-The blocks are listed below.
+The pole (``input_pole``) is a res_high_po of 0.69 × 110 µm (about 52 kΩ) and
+five 1.25 pF MIM units (6.25 pF), near 490 kHz at tt and 27 C. It sits ahead
+of all three input connections, which must stay on the one node vinf. It keeps
+two things out of the pairs: the capacitive path from the input through each
+pair's common-source node into vout, which set the former stop-band floor, and
+interferers above the pass band, which the pairs rectify (section 2.2).
+
+1.2 Blocks
+----------
+
+The blocks are listed below. Each is one hand-written SPICE subcircuit in
+``spice/``.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +94,12 @@ The blocks are listed below.
      - View in the filter benches
    * - ``hopsack_biquad``
      - vdd vss vin vcm vout
-     - top level, C1 and C2 as arrays of 1.25 pF MIM units
+     - top level, C1 (14 units) and C2 (3 units) as 1.25 pF MIM arrays with
+       the bottom plate on vss
+     - schematic, estimated wire loads
+   * - ``input_pole``
+     - vss in out
+     - res_high_po 0.69/110 µm and five 1.25 pF MIM units
      - schematic, estimated wire loads
    * - ``ptat_ref``
      - vdd vss nbias
@@ -58,17 +107,31 @@ The blocks are listed below.
        res_generic_po, cascoded PMOS mirror, switched start-up
      - schematic, estimated wire loads
    * - ``bias_mirror``
-     - vdd vss vcm nbias pbias
-     - cascoded NMOS sink into a PMOS tail replica held at the tails'
-       common-source voltage by a replica pair device
+     - vdd vss vcm nbias pbias well
+     - cascoded NMOS sink into a PMOS tail replica (five units of 29.4/2.1)
+       held at the tails' common-source voltage by a replica pair device (six
+       fingers of 8.2/1.06, gate on vcm)
      - extracted layout, capacitance only
    * - ``ota``
-     - vdd vss inp inn out pbias
-     - PMOS pair at about 33 nA/sq, NMOS mirror load, wide weak-inversion
-       PMOS tail
+     - vdd vss inp inn out pbias well
+     - PMOS pair of four fingers a side of 8.2/1.06 with its n-well on the
+       well port, NMOS mirror load, PMOS tail of seven units of 29.4/2.1 in
+       weak inversion
      - extracted layout, capacitance only
+   * - ``well_bias``
+     - vdd vss pbias level well
+     - sink of about 0.4 nA copied from pbias, clamp device (20/2, gate on
+       level) and bleed into the well
+     - schematic, estimated wire loads
 
-1.2 Ports
+The filter holds four ``well_bias`` instances, one for each OTA's pair and one
+for the replica pair, all with level on vinf. The tails have twice the former
+area (432 µm² against 21/1.5 units at the same W/L), because the vin reference
+doubles Q's sensitivity to a gm2–gm3 mismatch (section 4). The pair has half
+the former gate area (35 µm² a side at the same W/L and density), which lowers
+the capacitive path from the input into vout.
+
+1.3 Ports
 ---------
 
 The IP has no digital logic and no enable. Its ports are listed below.
@@ -85,17 +148,42 @@ The IP has no digital logic and no enable. Its ports are listed below.
      - 1.62 to 1.98 V
    * - vss
      - supply
-     - ground, also the bottom plate of C1 and C2
+     - ground, also the bottom plate of every MIM capacitor
    * - vin
      - input
-     - signal input at a 0.4 V common mode, CMOS gate only
+     - signal input at a 0.4 V common mode, into the 52 kΩ of the input pole
    * - vcm
      - input
-     - 0.4 V reference from the host, gates of gm2, gm3 and the bias mirror's
-       replica pair device
+     - 0.4 V reference from the host, gate of the bias mirror's replica pair
+       device only
    * - vout
      - output
      - filtered output at the input's DC level, for a 2 pF load
+
+vcm sets only the common-source voltage that the replica copies into the
+tails. It no longer reaches gm2 and gm3. With the replica's gate on the input
+instead, a trial gave f0 a line sensitivity of 2.06 %/V at ff_hot on the
+extracted core, because the signal reached pbias, so the gate stays on vcm.
+
+1.4 Well bias
+-------------
+
+With the pair's gates at 0.5 V, the input's peak and a legal quasi-static
+level, and vdd at 1.62 V, a pair at its design density leaves its
+weak-inversion tail too little VSD when cold, and all three tails see this now
+that every OTA's common mode follows the input. Each pair's n-well is therefore
+forward-biased below its common source by a bias that falls with temperature.
+
+A sink of about 0.4 nA, copied from pbias, reaches the well through a clamp
+device whose gate is on the input level. When hot, the pair's source junction
+takes the sink and sets its own forward voltage (about 45 mV at 125 C). When
+cold, the clamp limits, and the well sits near one low-density VSG above the
+input, about 0.23 V of forward bias, which follows neither vdd nor the input
+level. The junction current is at most the sink, under 0.04 % of the tail
+against a limit of 0.1 % (record Well forward bias of the input pairs, section
+2, schematic). The replica pair takes the same bias, so pbias tracks the
+tails. Section 2.3 gives the tail current with the input held at 0.5 V, and
+section 14.3 the effects that the kit's model leaves out.
 
 2. Electrical characteristics
 =============================
@@ -129,16 +217,23 @@ deck at each corner, with the corner's process, supply and passives.
      - 125 C
      - low
 
-Unless a table says otherwise, every figure of this section comes from the sign-off run of
-2026-12-23 (``signoff run signoff/hopsack_biquad.toml`` on a clean clone), on
-the extracted core: ``ota`` and ``bias_mirror`` are simulated from their
-extracted layouts (capacitance only), and the reference, the MIM capacitors and
-the top-level wiring from the schematic. The sign-off command labels such runs
-"schematic" because some blocks stay schematic. A range gives the worst value
-over the three corners and the nine temperatures of each. The benches drive vin
-from a 1 kΩ source and vcm through 5 kΩ, with 2 pF on vout.
+Unless a table says otherwise, every figure of this section comes from the
+sign-off run ``signoff run signoff/hopsack_biquad.toml`` of 2026-12-23, on the
+extracted core: ``ota`` and ``bias_mirror`` are simulated from their extracted
+layouts (capacitance only), and ``ptat_ref``, ``well_bias``, ``input_pole``,
+the MIM capacitors and the top-level wiring from the schematic. The sign-off
+command labels such runs "schematic" because some blocks stay schematic. A
+range gives the worst value over the three corners and the nine temperatures
+of each. The benches drive vin from a 1 kΩ source and vcm through 5 kΩ, with
+2 pF on vout.
 
-The rows of the specification are given in the table below.
+The run ended ``SIGNOFF FAIL``. The ``model`` bench exited with an error in
+its OTA block run at tt, so the two model rows and the model's THD stretch row
+gave no value, and the planted fault ``ref_resistor_short``, which acts on a
+model row, could not be judged. Every transistor row was met.
+
+The rows of the specification are given in the table below. The model rows are
+those of section 12 and do not come from this run.
 
 .. list-table::
    :header-rows: 1
@@ -150,51 +245,51 @@ The rows of the specification are given in the table below.
      - Status
    * - f0 at tt, 27 C
      - 194 to 206 kHz
-     - 197.4 kHz
-     - met
+     - 194.36 kHz
+     - met, 0.19 % margin (section 14.1)
    * - Q at tt, 27 C
      - 0.672 to 0.742
-     - 0.711
+     - 0.717
      - met
    * - f0 over corners and temperature
      - 140 to 260 kHz
-     - 153.9 to 267.8 kHz
-     - missed at ff_hot, out of reach (section 14.1)
+     - 152.79 to 259.88 kHz
+     - met, 0.05 % margin at ff_hot, -40 C (section 14.1)
    * - Q over corners and temperature
      - 0.64 to 0.78
-     - 0.699 to 0.727
+     - 0.705 to 0.734
      - met
    * - f0 TC_eff, every corner
      - ≤ 400 ppm/C
-     - 250 (tt), 286 (ss_cold), 295 (ff_hot)
+     - 170.5 (tt), 183.1 (ss_cold), 201.4 (ff_hot)
      - met
    * - f0 TC_eff at tt (stretch)
      - ≤ 100 ppm/C
-     - 250 ppm/C
+     - 170.5 ppm/C
      - missed
    * - DC gain
      - 0 ± 0.5 dB
-     - −0.048 dB worst
+     - −0.044 to −0.057 dB
      - met
    * - Q σ/mean, 30 mismatch samples at tt
      - ≤ 3 %
-     - 1.10 %
+     - 1.24 %
      - met
    * - Output offset, \|mean\| + 3σ
      - ≤ 15 mV
-     - 4.73 mV
+     - 6.27 mV
      - met
    * - Bias settling 20 µs after a 10 µs ramp
      - ≤ 1 %
-     - 0.0012 % worst
+     - 0.195 % worst (tt)
      - met
    * - Step overshoot
      - ≤ 10 %
-     - 4.63 % worst
+     - 0.78 % worst (ff_hot)
      - met
    * - Supply current at tt, 1.8 V, 27 C
      - ≤ 40 µA
-     - 13.6 µA
+     - 14.37 µA
      - met
    * - Model f0 against transistors (model)
      - ≤ 2 %
@@ -205,10 +300,10 @@ The rows of the specification are given in the table below.
      - −42.5 (tt), −33.0 (ss_cold), −51.7 (ff_hot)
      - missed at tt and ss_cold
 
-The project's own rows follow. The rows of ota alone and bias_mirror alone
-come from the drawn cells' own sign-off runs of the same day (``signoff run
-signoff/ota.toml`` and ``signoff run signoff/bias_mirror.toml``), also on the
-extracted layouts. The model rows come from the model bench (section 12).
+The project's own rows follow, from the same run. The rows of ota alone and
+bias_mirror alone come from the drawn cells' own sign-off runs of the same day
+(``signoff run signoff/ota.toml`` and ``signoff run signoff/bias_mirror.toml``),
+also on the extracted layouts. The model row is that of section 12.
 
 .. list-table::
    :header-rows: 1
@@ -220,75 +315,210 @@ extracted layouts. The model rows come from the model bench (section 12).
      - Worst at
    * - Tail VSD with the input at its 0.5 V peak
      - ≥ 40 mV
-     - 42.2 mV
+     - 110.9 mV
      - ss_cold
+   * - f0 change with vin held at 0.3 and 0.5 V, -40, 27 and 125 C
+     - ≤ 2 %
+     - 0.89 %
+     - ss_cold
+   * - Q with vin held at 0.3, 0.4 and 0.5 V, -40, 27 and 125 C
+     - 0.64 to 0.78
+     - 0.704 to 0.734
+     -
+   * - Tail current change with vin held at 0.5 V, -40, 27 and 125 C
+     - ≤ 2 %
+     - 1.35 %
+     - ss_cold
+   * - Overshoot of a 10 mV step from a 0.3 V and a 0.5 V base
+     - ≤ 10 %
+     - 0.80 %
+     - ff_hot
    * - Start-up branch current after release
      - ≤ 1.5 nA
-     - 0.0046 nA
+     - 0.0045 nA
      - ff_hot
    * - Settled supply current, every corner
      - ≥ 6 µA
-     - 9.86 µA
+     - 10.40 µA
      - ss_cold
    * - f0 TC_eff under mismatch, \|mean\| + 3σ
      - ≤ 400 ppm/C
-     - 335 ppm/C
+     - 220.5 ppm/C
      - tt
    * - f0 TC_eff with the high_po heads drifting like the body
      - ≤ 400 ppm/C
-     - 297 ppm/C
+     - 202.9 ppm/C
      - ff_hot
    * - OTA open-loop gain
      - ≥ 40 dB
-     - 46.0 dB
+     - 44.7 dB
      - ff_hot
    * - Reference coefficient at 42.5 C
      - 1950 to 2300 ppm/K
-     - 2079 to 2104 ppm/K
+     - 2073 to 2097 ppm/K
      -
    * - Gain of the fundamental at 200 mVpp, 20 kHz
      - 0 ± 0.5 dB
-     - −0.045 dB
+     - −0.091 dB
+     - ss_cold
+   * - THD at 200 mVpp, 20 kHz
+     - ≤ −55 dBc
+     - −62.5 dBc
      - ff_hot
+   * - Largest gain from 5 to 100 MHz, -40, 27 and 125 C
+     - ≤ −45 dB
+     - −55.8 dB
+     - ff_hot, -40 C
    * - f0 line sensitivity, 1.62 to 1.98 V
      - ≤ 2 %/V
-     - 0.67 %/V
-     - ff_hot
+     - 0.40 %/V
+     - ss_cold
    * - Tail current kick after a 50 mV supply step
      - ≤ 15 %
-     - 8.3 %
+     - 4.3 %
      - ff_hot
    * - OTA gain, ota alone
      - ≥ 40 dB
-     - 46.0 dB
+     - 44.7 dB
      - ff_hot
    * - Tail over reference current, bias_mirror alone
      - 1.30 to 1.45
-     - 1.340 to 1.383
+     - 1.342 to 1.383
      -
    * - Model f0 at tt, 27 C (model)
      - 194 to 206 kHz
      - 199.8 kHz
      - tt only
 
+The 40 mV headroom row stays, but it is the tail-current row of section 2.3
+that shows whether a tail holds its current, because a tail can pass 40 mV of
+VSD while losing over 10 % of its current.
+
 2.1 Frequency response
 ----------------------
 
-The magnitude response at 27 C is shown below for the three corners. It comes
-from ``signoff sim signoff/hopsack_biquad.toml ac --corner tt,ss_cold,ff_hot -j 1``
-of 2026-12-23 on the extracted core, whose printed figures are the same as
-those of the sign-off run. From its response data, the -3 dB frequency at 27 C
-is 199.5 kHz (tt), 154.9 kHz (ss_cold) and 263.0 kHz (ff_hot).
+The magnitude response at 27 C is shown below for the three corners, from the
+``ac`` bench of the sign-off run. From its response data, the -3 dB frequency
+at 27 C is 197.9 kHz (tt), 151.9 kHz (ss_cold) and 263.1 kHz (ff_hot).
 
 .. figure:: response_27c.png
 
    Magnitude of vout against the source, 27 C, extracted core.
 
-Note that the stop band does not fall below about −40 dB. A notch lies at
-1.5 MHz (ss_cold) to 2.2 MHz (ff_hot), and above it the response stays at −38
-to −41 dB up to 10 MHz. Signals above about 2 MHz are therefore attenuated by
-about 40 dB at most, instead of falling further at 40 dB a decade (section
-14.4).
+A notch lies at 1.7 MHz (ss_cold) to 2.6 MHz (ff_hot), where the capacitive
+path from the input into vout cancels the loop's response. Above it the
+response stays below −55 dB (section 2.2).
+
+2.2 Stop band and interferer
+----------------------------
+
+The ``stopband`` bench sweeps vin from 1 kHz to 100 MHz at -40, 27 and 125 C
+and reports the largest \|H\| from 5 to 100 MHz. Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Largest \|H\|, 5 to 100 MHz (dB)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -40 C
+     - −58.4
+     - −61.4
+     - −55.8
+   * - 27 C
+     - −59.3
+     - −62.1
+     - −56.7
+   * - 125 C
+     - −59.6
+     - −62.2
+     - −57.6
+
+Before the input pole and the smaller pair the response levelled off at about
+−39 dB above 3 MHz (vcm-referenced filter, extracted core) and at about −33 dB
+in the vin-referenced filter (schematic, record Stop band and interferer,
+section 2). The floor came from a capacitive path through each pair's
+common-source node into vout. The pole attenuates the input ahead of every
+pair, and the halved gate area lowers the coupling itself.
+
+The ``interferer`` bench applies 200 mVpp at 1 MHz and then at 10 MHz about
+0.4 V on vin and reports ``interferer_dc_mv``, the shift of vout's average from
+20 to 30 µs against its value at rest. The shift comes from the pairs
+rectifying what reaches their gates. The figure has no row. The sign-off run
+leaves out benches without a row, so ``.ci/run`` prints it at every corner with
+``signoff sim``. The figures below come from ``signoff sim
+signoff/hopsack_biquad.toml interferer --corner tt,ss_cold,ff_hot`` of
+2026-12-23 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - interferer_dc_mv (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 200 mVpp at 1 MHz
+     - −0.125
+     - −0.142
+     - −0.190
+   * - 200 mVpp at 10 MHz
+     - −0.013
+     - −0.015
+     - −0.013
+
+Before the pole the shift at ss_cold was −1.75 mV at 1 MHz and −11.55 mV at
+10 MHz (vin-referenced filter, schematic, same record, section 2).
+
+2.3 Input level
+---------------
+
+gm2 and gm3 take vinf as their reference, so a quasi-static input away from
+0.4 V leaves every pair balanced. The ``levels`` bench holds vin at 0.3, 0.4 and
+0.5 V at -40, 27 and 125 C and reads f0, Q and the tail current of each OTA
+(through sense replicas of the tails). It also applies a 10 mV step from a
+0.3 V and from a 0.5 V base. Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f0 at 27 C, vin at 0.3 / 0.4 / 0.5 V (kHz)
+     - 194.1 / 194.4 / 194.4
+     - 152.7 / 152.8 / 152.6
+     - 251.1 / 251.5 / 251.6
+   * - Worst f0 change against 0.4 V (%)
+     - 0.43
+     - 0.89
+     - 0.52
+   * - Q over the levels and temperatures
+     - 0.716 to 0.721
+     - 0.704 to 0.709
+     - 0.730 to 0.734
+   * - Worst tail current change at 0.5 V (%)
+     - 0.32
+     - 1.35
+     - 0.23
+   * - Step overshoot from 0.3 / 0.5 V (%)
+     - 0.49 / 0.51
+     - 0.32 / 0.34
+     - 0.73 / 0.80
+   * - Tail VSD at the 0.5 V peak, ``headroom`` bench (mV)
+     - 426
+     - 110.9
+     - 710
+
+The worst tail change is at ss_cold and -40 C, where a tail carries 1.35 % less
+at 0.5 V than at 0.4 V. Before the vin reference, f0 at tt fell to 141 kHz with
+vin at 0.5 V, and a 10 mV step from a 0.5 V base overshot by 17.8 %
+(vcm-referenced filter, extracted core, as recorded in the design review
+table).
 
 3. Temperature behaviour
 ========================
@@ -312,52 +542,53 @@ sign-off run of 2026-12-23). TC_eff is (max − min)/(f0 at 27 C × 165 C).
      - 125 C
      - TC_eff (ppm/C)
    * - tt
-     - 205.5
-     - 201.6
-     - 199.0
-     - 197.4
-     - 197.4
-     - 198.2
      - 199.8
-     - 202.0
-     - 204.6
-     - 250
+     - 196.8
+     - 195.0
+     - 194.4
+     - 195.1
+     - 196.0
+     - 196.9
+     - 197.8
+     - 198.9
+     - 170.5
    * - ss_cold
-     - 159.3
-     - 156.6
-     - 154.8
-     - 153.9
-     - 154.2
-     - 155.2
-     - 156.8
-     - 158.8
-     - 161.2
-     - 286
+     - 156.3
+     - 154.1
+     - 152.9
+     - 152.8
+     - 153.6
+     - 154.5
+     - 155.4
+     - 156.4
+     - 157.4
+     - 183.1
    * - ff_hot
-     - 267.8
-     - 262.3
-     - 258.6
+     - 259.9
+     - 255.6
+     - 252.9
+     - 251.5
+     - 252.2
+     - 252.9
+     - 253.7
+     - 254.6
      - 255.8
-     - 255.3
-     - 255.9
-     - 257.4
-     - 259.7
-     - 262.9
-     - 295
+     - 201.4
 
 .. figure:: f0_temperature.png
 
-   f0 against temperature, extracted core, from the same ``signoff sim`` run
-   of the ac bench as section 2.1.
+   f0 against temperature, extracted core, from the ``ac`` bench of the same
+   sign-off run.
 
-f0(T) is a U with its minimum near 27 to 45 C, so TC_eff is set by the bow of
-gm over temperature, not by a slope. Under a tail current that is linear in
+f0(T) is a U with its minimum near 27 C, so TC_eff is set by the bow of gm
+over temperature, not by a slope. Under a tail current that is linear in
 temperature gm of the pair sags in mid-range, while the PTAT reference over
-poly resistors is close to linear. Q stays within 0.711 to 0.713 (tt), 0.699 to
-0.701 (ss_cold) and 0.725 to 0.727 (ff_hot) over temperature.
+poly resistors is close to linear. The cold end is the higher one, so f0 at
+ff_hot and -40 C sets the top of the f0 range. Q stays within 0.717 to 0.721
+(tt), 0.705 to 0.709 (ss_cold) and 0.731 to 0.734 (ff_hot) over temperature.
 
-The supporting block figures are given below (sign-off run of 2026-12-23). The
-OTA figures are those of the ``ota`` bench on the extracted OTA.
+The supporting block figures are given below (same run). The OTA figures are
+those of the ``ota`` bench on the extracted OTA.
 
 .. list-table::
    :header-rows: 1
@@ -368,34 +599,46 @@ OTA figures are those of the ``ota`` bench on the extracted OTA.
      - ss_cold
      - ff_hot
    * - Reference current at 27 C (µA)
-     - 1.502
-     - 1.296
-     - 1.752
+     - 1.583
+     - 1.366
+     - 1.847
    * - Reference coefficient at 42.5 C (ppm/K)
-     - 2092
-     - 2104
-     - 2079
+     - 2086
+     - 2097
+     - 2073
    * - OTA gm over temperature (µS)
-     - 17.76 to 18.52
-     - 15.32 to 16.04
-     - 20.68 to 21.72
-   * - OTA gm spread, (max − min)/(gm at 27 C × 165 C) (ppm/C)
-     - 261
-     - 287
-     - 305
+     - 18.30 to 19.47
+     - 15.76 to 16.96
+     - 21.32 to 22.50
+   * - OTA open-loop gain over temperature (dB)
+     - 44.9 to 46.5
+     - 45.0 to 46.3
+     - 44.7 to 46.8
 
 4. Mismatch
 ===========
 
-The mismatch rows run 30 fixed-seed samples of the ``match`` bench at tt
-(sign-off run of 2026-12-23, extracted core). Q σ/mean is 1.10 %, the output
-offset \|mean\| + 3σ is 4.73 mV and TC_eff of f0 \|mean\| + 3σ is 335 ppm/C.
+When gm2 and gm3 differ by ε, the vin terms no longer cancel, and the
+numerator of H(s) becomes P(s)·(gm1·gm2 + (gm3 − gm2)·C1·s). The extra term is
+about 1.41·ε of the response at f0, so the vin reference doubles Q's
+sensitivity to gm3 (−2 % of Q for +1 % of gm3, against −1 % with the vcm
+reference) and gives f0 a sensitivity to gm3 that it did not have. A schematic
+trial at tt with one tail 1 % up gave f0 +0.98 % and Q −1.96 %. The tails were
+given twice their former area for this. In 30-sample schematic runs at tt
+before the input pole, Q σ/mean was 2.59 % with the former tails and 2.19 %
+with the larger ones, and with the pole in place it fell to about 1.05 %
+(record Stop band and interferer, section 4, schematic). The cause of that
+last fall was not analysed.
 
-The same 30 samples were also run once outside CI at the extreme corners
-(``signoff sim signoff/hopsack_biquad.toml match --corner ss_cold,ff_hot
---samples 30``, 2026-12-23), on the schematic before the core was drawn, with
-the reference resistance then 1 % higher (record Mismatch at the extreme
-corners, section 1). Their results are given below.
+The mismatch rows run 30 fixed-seed samples of the ``match`` bench at tt
+(sign-off run of 2026-12-23, extracted core). Q σ/mean is 1.24 %. The output
+offset has a mean of 0.97 mV and σ of 1.77 mV, so \|mean\| + 3σ is 6.27 mV.
+TC_eff of f0 has \|mean\| + 3σ of 220.5 ppm/C.
+
+The same 30 samples were run once outside CI at the extreme corners with
+``signoff sim signoff/hopsack_biquad.toml match --corner ss_cold,ff_hot
+--samples 30`` on 2026-12-23, on the extracted core. The results of the three
+corners are given below.
 
 .. list-table::
    :header-rows: 1
@@ -404,24 +647,22 @@ corners, section 1). Their results are given below.
    * - Corner
      - Offset \|mean\| + 3σ (mV)
      - Q σ/mean (%)
-     - TC_eff \|mean\| + 3σ, worst sample (ppm/C)
+     - TC_eff \|mean\| + 3σ (ppm/C)
    * - tt
-     - 4.85
-     - 1.25
-     - 341, 325
+     - 6.27
+     - 1.24
+     - 220.5
    * - ss_cold
-     - 5.04
-     - 1.28
-     - 408, 376
+     - 6.41
+     - 1.32
+     - 275.7
    * - ff_hot
-     - 4.58
-     - 1.21
-     - 394, 367
+     - 6.13
+     - 1.17
+     - 269.7
 
-At ss_cold TC_eff under mismatch exceeds 400 ppm/C at mean plus three sigma,
-although every sample lies under it. A normal distribution with that mean and
-sigma puts about 0.3 % of parts above 400 ppm/C at ss_cold. No row holds this
-corner, so it is a yield risk.
+Every corner meets the limits of the tt rows. The offset is higher than the
+4.73 mV of the vcm-referenced filter, because the pair's gate area was halved.
 
 5. Start-up
 ===========
@@ -440,29 +681,33 @@ extracted core.
      - ss_cold
      - ff_hot
    * - Worst bias error at 30 µs (%)
-     - 0.00033
-     - 0.0012
-     - 0.000024
+     - 0.195
+     - 0.150
+     - 0.148
    * - Start-up branch current at 200 µs (nA)
      - 2.5 × 10⁻⁵
-     - 4.8 × 10⁻⁸
-     - 0.0046
+     - 4.7 × 10⁻⁸
+     - 0.0045
    * - Reference current at 200 µs, corner temperature (µA)
-     - 1.502
-     - 1.098
-     - 2.107
+     - 1.583
+     - 1.158
+     - 2.220
 
-The switched start-up injects current until the reference passes about a third
-of its final value and then releases. The planted fault ``no_startup``, which
-wires the injector off, fails the settling row at every corner.
+The bias error at 30 µs is about a hundred times that of the second revision
+(0.0012 % at worst), still a fifth of the 1 % limit. The cause was not
+isolated. The switched start-up injects current until the reference passes
+about a third of its final value and then releases. The planted fault
+``no_startup``, which wires the injector off, fails the settling row at every
+corner.
 
 6. Supply
 =========
 
 The supply figures are given below (sign-off run of 2026-12-23, extracted
 core). The supply current is the average of the last 20 µs of the start-up
-transient. The line sensitivity is the change of f0 at 27 C between 1.62 and
-1.98 V against f0 at the corner's own supply, and the kick is the worst tail
+transient. The line sensitivity is the change of f0 between 1.62 and 1.98 V
+against f0 at the corner's own supply, taken at the corner's own temperature
+(27 C at tt, -40 C at ss_cold and 125 C at ff_hot). The kick is the worst tail
 current excursion after a 50 mV supply step with a 100 ns edge.
 
 .. list-table::
@@ -474,25 +719,26 @@ current excursion after a 50 mV supply step with a 100 ns edge.
      - ss_cold
      - ff_hot
    * - Supply current (µA)
-     - 13.6
-     - 9.86
-     - 19.3
+     - 14.37
+     - 10.40
+     - 20.29
    * - f0 line sensitivity (%/V)
-     - 0.35
-     - 0.65
-     - 0.67
+     - 0.24
+     - 0.40
+     - 0.21
    * - Tail current kick (%)
-     - 3.4
-     - 5.6
-     - 8.3
+     - 2.3
+     - 3.2
+     - 4.3
 
 7. Distortion
 =============
 
 The ``large`` bench drives a 200 mVpp sine at 20 kHz through the 1 kΩ source
-and reads THD of vout and the gain of the fundamental over the last of six
-periods with ngspice ``fourier``. The figures are from the sign-off run of
-2026-12-23 on the extracted core.
+and reads THD of vout (harmonics 2 to 9) and the gain of the fundamental over
+the last of six periods with ngspice ``fourier``. THD now has a project row of
+−55 dBc at every corner. The figures are from the sign-off run of 2026-12-23 on
+the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -503,20 +749,19 @@ periods with ngspice ``fourier``. The figures are from the sign-off run of
      - ss_cold
      - ff_hot
    * - THD at 200 mVpp, 20 kHz (dBc)
-     - −42.7
-     - −32.7
-     - −51.3
+     - −68.3
+     - −62.8
+     - −62.5
    * - Gain of the fundamental (dB)
-     - −0.028
-     - −0.0002
-     - −0.045
+     - −0.076
+     - −0.091
+     - −0.069
 
-THD has no row of its own. The model, fed from the same netlist, gives −42.5,
-−33.0 and −51.7 dBc at the same signal, within 0.42 dB of the transistors at
-every corner (section 12), and it carries the stretch row of −46 dBc at f0/10,
-which is missed at tt and ss_cold. The pairs' linear range (1 % from linear) is
-about 18 mV, narrowest when cold, while gm2 and gm3 see about ±100 mV at
-200 mVpp.
+With gm2 and gm3 referenced to vcm, their pairs carried the signal's whole
+level (±100 mV at 200 mVpp), and THD was −42.7, −32.7 and −51.3 dBc on the
+extracted core of the second revision. Each pair now sees only the loop's
+error. The model carries the specification's THD stretch row at f0/10
+(section 12).
 
 8. Noise
 ========
@@ -525,107 +770,71 @@ The output noise is an estimate from ngspice ``.noise`` about the operating
 point, with the kit's device noise models. It is referred to vout, with the
 input source as the noise input, and includes the thermal noise of the bench's
 1 kΩ source resistor (4.1 nV/√Hz at 27 C) and 5 kΩ vcm resistor. The figures
-come from ``signoff sim signoff/hopsack_biquad.toml noise --corner CORNER`` at
-each corner, 2026-12-23, on the extracted core. The bench has no row, so the
-sign-off run does not run it.
+come from ``signoff sim signoff/hopsack_biquad.toml noise --corner tt`` of
+2026-12-23 on the extracted core. The bench has no row, so the sign-off run
+does not run it, and it was not run at ss_cold or ff_hot for this revision.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 60 40
 
    * - Figure
      - tt
-     - ss_cold
-     - ff_hot
    * - Output noise density at 1 kHz (nV/√Hz)
-     - 253
-     - 246
-     - 241
+     - 268
    * - Output noise density at 20 kHz (nV/√Hz)
-     - 96.4
-     - 91.8
-     - 95.3
+     - 102
    * - Output noise, 10 Hz to 200 kHz (µVrms)
-     - 49.7
-     - 47.2
-     - 47.7
+     - 48.8
 
-Flicker noise dominates at 1 kHz. The dynamic range, taken as the rms value of
-the sine at the linear input range of section 9 over the noise from 10 Hz to
-200 kHz, is about 64 dB (tt), 61 dB (ss_cold) and 67 dB (ff_hot).
+Flicker noise dominates at 1 kHz. The pole's resistor (about 52 kΩ) adds about
+29.5 nV/√Hz at the input, which the filter passes in its pass band. A schematic
+run at tt with that resistor made noiseless gave 46.9 µVrms against 48.4 µVrms,
+so the resistor contributes about 11.8 µVrms in quadrature (record Stop band
+and interferer, section 5). A 200 mVpp sine (70.7 mVrms) over the 48.8 µVrms
+of the extracted core gives about 63 dB of dynamic range at tt.
 
-The estimate rests on the poly resistors of the reference making thermal noise
-in ngspice. A deck that held each of res_generic_po (w = 2 µm, l = 1219 µm),
-res_high_po (w = 0.69 µm, l = 34.6 µm) and res_high_po (w = 0.69 µm,
-l = 300 µm) alone, fed by a current source, was run once outside CI at
--40, 27 and 125 C at each corner. Every resistor gave 4kTR within 1 ppm of its
-own operating-point resistance, so neither resistor is silent in ``.noise``
-(record Thermal noise of the poly resistors).
+The estimate rests on the poly resistors making thermal noise in ngspice. A
+deck that held each of res_generic_po (w = 2 µm, l = 1219 µm), res_high_po
+(w = 0.69 µm, l = 34.6 µm) and res_high_po (w = 0.69 µm, l = 300 µm) alone, fed
+by a current source, was run once outside CI at -40, 27 and 125 C at each
+corner. Every resistor gave 4kTR within 1 ppm of its own operating-point
+resistance, so neither resistor is silent in ``.noise`` (record Thermal noise
+of the poly resistors). The pole's res_high_po is of the same kind.
 
 9. Linear input range
 =====================
 
-The linear input range is the amplitude of a 20 kHz sine on vin at which THD of
-vout reaches −40 dBc. It was found with the ``large`` bench, whose amplitude is
-the parameter ``amp``, by ``signoff sim signoff/hopsack_biquad.toml large
---corner CORNER --at amp=...`` at four to seven amplitudes per corner on
-2026-12-23, on the extracted core, and interpolated between the two amplitudes
-that bracket −40 dBc (record Linear input range, section 1).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Amplitude at −40 dBc (mV peak)
-     - 113
-     - 74
-     - 156
-   * - Amplitude at −40 dBc (mVpp)
-     - 226
-     - 148
-     - 313
-
-The range is narrowest at ss_cold, where the 200 mVpp of section 7 lies beyond
-it. At ff_hot THD rises steeply above 160 mV peak (−29.2 dBc at 200 mV peak) and the
-gain of the fundamental starts to fall.
+The linear input range was taken as the amplitude of a 20 kHz sine on vin at
+which THD of vout reaches −40 dBc (record Linear input range, section 1). That
+record was made on the vcm-referenced filter, where gm2 and gm3 carried the
+signal's level, and it does not describe this revision. It was not run again.
+With THD at 200 mVpp between −62.5 and −68.3 dBc at every corner (section 7),
+the −40 dBc point lies well above 200 mVpp, but its value is not known.
 
 10. Output impedance
 ====================
 
 The output impedance is \|vout\| for a 1 A AC current into vout with the input
 source at AC zero and the 2 pF load in place. The figures come from
-``signoff sim signoff/hopsack_biquad.toml zout --corner CORNER`` at each corner,
-2026-12-23, on the extracted core. The bench has no row, so the sign-off run
-does not run it.
+``signoff sim signoff/hopsack_biquad.toml zout --corner tt`` of 2026-12-23 on
+the extracted core. The bench has no row, so the sign-off run does not run it,
+and it was not run at ss_cold or ff_hot for this revision.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 50 50
 
    * - Frequency
      - tt (kΩ)
-     - ss_cold (kΩ)
-     - ff_hot (kΩ)
    * - 1 kHz
-     - 0.47
-     - 0.62
-     - 0.34
+     - 0.43
    * - 20 kHz
-     - 8.02
-     - 11.3
-     - 4.94
+     - 6.56
    * - 200 kHz
-     - 57.0
-     - 61.2
-     - 43.7
+     - 51.1
    * - 1 MHz
-     - 16.4
-     - 14.9
-     - 18.1
+     - 26.0
 
 In the pass band the loop holds vout, and the impedance rises with frequency
 like an inductance. Near f0 it peaks at about 1/gm3, and above f0 it falls with
@@ -635,11 +844,14 @@ the capacitance on vout. A load other than 2 pF of capacitance moves f0 and Q.
 ==========
 
 ``ota`` and ``bias_mirror`` are drawn by a klayout.db script on the kit's
-layers and checked by the sign-off command (DRC in the kit's KLayout deck and
-Magic's rules, LVS with netgen, capacitance-only extraction). The three OTAs of
-the filter are three instances of the one drawn ``ota``. The cells are listed
-below, with the figures of ``signoff run signoff/ota.toml`` and
-``signoff run signoff/bias_mirror.toml`` of 2026-12-23.
+layers (``layout/kit.py`` for the layers and shared primitives,
+``layout/ota.py`` and ``layout/bias_mirror.py`` for the cells, ``layout/draw.py``
+as the command line) and checked by the sign-off command (DRC in the kit's
+KLayout deck and Magic's rules, LVS with netgen, capacitance-only extraction).
+The three OTAs of the filter are three instances of the one drawn ``ota``. The
+cells are listed below, with the figures of ``signoff run signoff/ota.toml``
+and ``signoff run signoff/bias_mirror.toml`` of 2026-12-23, both of which ended
+``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -648,28 +860,36 @@ below, with the figures of ``signoff run signoff/ota.toml`` and
    * - Cell
      - Size
      - Arrangement
-     - DRC
+     - DRC (KLayout, Magic)
      - LVS
      - Wiring capacitance
    * - ``ota``
-     - 1891 µm² (46.5 × 40.7 µm)
-     - pair 2 × 4 fingers in common centroid (ABBA over BAAB), seven tail
-       units in a row, interdigitated NMOS mirror, dummies with all terminals
-       on one net, n-well tie and substrate guard rings
-     - 0 errors
-     - match
-     - 199 fF
+     - 2290 µm² (50.6 × 45.3 µm)
+     - pair 2 × 4 fingers of 8.2/1.06 in common centroid (ABBA over BAAB) in
+       a well of its own on the well port, seven tail units of 29.4/2.1 in a
+       row, interdigitated NMOS mirror, dummies with all terminals on one net,
+       n-well ties and a substrate guard ring
+     - 0 and 0 errors
+     - match, 17 devices and 7 ports
+     - 235 fF
    * - ``bias_mirror``
-     - 2136 µm² (52.3 × 40.9 µm)
+     - 2609 µm² (53.0 × 49.3 µm)
      - five replica tail units and six replica pair fingers drawn from the
-       OTA's units, sink, cascode and cascode bias, the same rings
-     - 0 errors
-     - match
-     - 184 fF
+       OTA's units, the replica pair in a well of its own, sink, cascode and
+       cascode bias, the same rings
+     - 0 and 0 errors
+     - match, 18 devices and 6 ports
+     - 218 fF
 
-The reference, the MIM arrays and the top level are not drawn yet. The planted
-layout fault ``ota_drain_contacts`` leaves out the contact column of one drain
-strip of the pair and fails LVS of ``ota``.
+Both cells grew from the second revision (1891 and 2136 µm²) with the larger
+tails and the separate pair well. The planted layout fault
+``ota_drain_contacts`` leaves out the contact column of one drain strip of the
+pair and fails LVS of ``ota``, and the ``ota`` run caught it.
+
+The reference, ``well_bias``, ``input_pole``, the MIM arrays and the top level
+are not drawn yet. The MIM in all is 22 units of 1.25 pF (C1 14, C2 3 and the
+pole 5), and the pole's own parts take about 3088 µm² of MIM and a 0.69 × 110 µm
+res_high_po body.
 
 .. figure:: ota_layout.png
    :width: 60 %
@@ -803,76 +1023,158 @@ The plots of this datasheet are made by ``doc/plots.py``, which ``make plots``
 runs on a sign-off run folder (``PLOTS_RUN``, by default
 ``build/signoff/hopsack_biquad``) after redrawing the layout pictures. Each
 plot names in its footer the run folder, the bench and the netlist source. The
-committed response, f0 and drift plots were made from the ``signoff sim``
-folders of the ``ac`` and ``model`` benches at the three corners
-(``build/signoff/hopsack_biquad.sim.ac`` and ``.sim.model``) by
-``doc/plots.py FOLDER --plot NAME``.
+response and f0 plots were made from the sign-off run of 2026-12-23 by
+``doc/plots.py build/signoff/hopsack_biquad --plot NAME``. The drift plot of
+section 12 was made from the ``signoff sim`` folder of the ``model`` bench
+(``build/signoff/hopsack_biquad.sim.model``).
 
 14. Caveats
 ===========
 
-14.1 f0 spread over process
----------------------------
+14.1 Thin f0 margins
+--------------------
 
-f0 at ff_hot reaches 267.8 kHz at -40 C on the extracted core, above the
-260 kHz of the specification's f0 range, and the row is out of reach for this
-architecture. The kit moves its resistors and MIM capacitors together. The
-res-low corner lowers the reference resistance by 13.6 % (generic_po, 2 µm
-wide), which raises the reference current and gm almost in proportion in weak
+Both f0 rows are met with little room on the extracted core. f0 at tt and 27 C
+is 194.36 kHz against the lower limit of 194 kHz (0.19 %), and f0 at ff_hot
+and -40 C is 259.88 kHz against the upper limit of 260 kHz (0.05 %). The two
+limits pull the nominal in opposite directions, so any change that moves f0 at
+the corners (a redrawn cell, more wiring on n1 or vout, a different pole) must
+be checked against both rows.
+
+The kit moves its resistors and MIM capacitors together. At ff_hot the res-low
+corner raises the reference current and gm almost in proportion in weak
 inversion, and cap-low lowers the MIM capacitance by 11 % while the 2 pF load
-stays. At 27 C the corner alone raises f0 from 197.4 to 255.8 kHz (+30 %), and
-the bow of gm over temperature adds about 5 %. With the nominal at its lowest
-allowed value (194 kHz) the corner alone reaches about 261 kHz at 27 C, so the
-row is missed even with no bow (the design failure notes, section 1).
+stays. With the 2 µm wide generic_po this gives about +30 % at 27 C (197.4 to
+255.8 kHz on the extracted core of the second revision), so a 194 kHz nominal
+reaches 194 × 255.8 / 197.4 = 251.4 kHz at 27 C, not the 261 kHz that earlier
+editions of this datasheet gave. The f0 range is therefore reachable, and it is
+now met. In this revision the nominal of 194.36 kHz becomes 251.52 kHz at
+ff_hot and 27 C, and the bow over temperature adds 3.3 % at -40 C.
 
-Three attempts are recorded, each at ff_hot, and are given below.
+The corner crossings of section 14.2 leave less room still: at ss, 1.62 V and
+-40 C with res and cap low, f0 reaches 261.4 kHz.
+
+14.2 Corner crossings
+---------------------
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow, on 2026-12-23, with ``signoff sim
+runs/crossings/crossings.toml BENCH`` on the extracted core (``ota`` and
+``bias_mirror`` extracted, the rest schematic). The benches ref, ota, ac and
+startup ran at all four crossings, and headroom, large, levels, step and
+stopband at the two ss, 1.62 V, -40 C crossings, which are the cold headroom
+cases. A range runs over the swept temperatures. The results are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 24 26
+   :widths: 30 17 17 17 19
 
-   * - Attempt
-     - f0 max at ff_hot
-     - Netlist
-   * - 1, first design (four pair fingers, 25 % high_po, generic_po 0.5 µm)
-     - 279.7 kHz
-     - schematic
-   * - 2, pair density and resistor mix, best variant
-     - 274.6 kHz
-     - schematic
-   * - 3, generic_po 2 µm wide, cascoded reference pair, mix retuned
-     - 265.9 kHz
-     - schematic
-   * - the same, on the extracted core, nominal recentred to 197.4 kHz
-     - 267.8 kHz
-     - extracted core
+   * - Figure
+     - ss, 1.62 V, -40 C, typical passives
+     - ff, 1.62 V, 125 C, typical passives
+     - ss, 1.62 V, -40 C, res and cap low
+     - ff, 1.98 V, 125 C, res and cap high
+   * - f0 (kHz)
+     - 194.8 to 200.4
+     - 193.7 to 198.9
+     - 252.7 to 261.4
+     - 152.0 to 156.9
+   * - TC_eff (ppm/C)
+     - 173.7
+     - 162.8
+     - 208.2
+     - 194.3
+   * - Q
+     - 0.717 to 0.721
+     - 0.717 to 0.720
+     - 0.731 to 0.734
+     - 0.705 to 0.709
+   * - Bias settling at 30 µs (%)
+     - 0.20
+     - 0.22
+     - 0.37
+     - 0.27
+   * - Supply current (µA)
+     - 12.05
+     - 17.38
+     - 14.05
+     - 15.17
+   * - Reference coefficient at 42.5 C (ppm/K)
+     - 2084
+     - 2090
+     - 2069
+     - 2100
+   * - Tail VSD at the 0.5 V input (mV)
+     - 104.8
+     - not run
+     - 98.4
+     - not run
+   * - Worst tail current change at 0.5 V (%)
+     - 1.55
+     - not run
+     - 1.81
+     - not run
+   * - Worst f0 change at 0.3 and 0.5 V (%)
+     - 1.06
+     - not run
+     - 1.29
+     - not run
+   * - THD at 200 mVpp, 20 kHz (dBc)
+     - −64.7
+     - not run
+     - −66.1
+     - not run
+   * - Step overshoot, 0.4 V base (%)
+     - 0.53
+     - not run
+     - 0.83
+     - not run
+   * - Largest \|H\|, 5 to 100 MHz (dB)
+     - −59.7 to −58.8
+     - not run
+     - −57.4 to −56.4
+     - not run
 
-A system that uses the IP must allow for f0 up to 268 kHz at the res-low and
-cap-low corner. At ss_cold f0 stays above 140 kHz (153.9 kHz at worst).
+Every block starts and works at every crossing, and the reference runs at each
+of them. The OTA's open-loop gain stays within 44.8 to 47.0 dB. The tails hold
+their current at 0.5 V within the 2 % of the ``tail_hold`` row at both cold
+crossings, with 1.81 % at res and cap low the closest. f0 at ss, 1.62 V, -40 C
+with res and cap low reaches 261.4 kHz, above the 260 kHz of the f0 range. No
+locked corner pairs slow devices with low passives, so no row holds this case.
+It is listed here as a miss of the f0 range at that crossing.
 
-14.2 Tail headroom at the ss, 1.62 V, -40 C crossings
------------------------------------------------------
+14.3 Well bias effects outside the kit's model
+----------------------------------------------
 
-Each block's shortest bench was run once outside CI at the crossings that the
-specification's ranges allow, on the schematic before the core was drawn
-(2026-12-23, record Corner crossings, section 1). At ss, 1.62 V and -40 C the tail
-VSD of the OTAs with the input at its 0.5 V peak is 37.7 mV with typical
-passives and 33.2 mV with res and cap low, below the project's 40 mV row,
-which the ss_cold corner (res and cap high) meets with 42.2 mV. The filter
-still works there: the gain at 200 mVpp is within 0.02 dB of unity, and THD is
-−36.7 and −40.7 dBc. This crossing stays listed as open. The same crossing with
-res and cap low also reaches 264.8 kHz, by the mechanism of section 14.1.
+The forward-biased p+ source and the n-well of each pair form the
+emitter-base junction of a vertical PNP to the substrate. The kit's MOS model
+has no such device, so the simulation books the junction current as well
+current, while in silicon a multiple of it (the PNP's gain) leaves the pair's
+source for the substrate. At 125 C, with under 1 nA of junction current, a gain
+of 10 would cost about 0.5 % of the tail. At 27 C and below the junction
+carries at most about 12 pA, and the effect vanishes (record Well forward bias
+of the input pairs, section 3, schematic).
 
-14.3 Untempered high_po head in the kit's model
+The kit's model has no n-well to substrate leakage either. That leakage adds
+to the sink, so a hot well that leaks more than the sink would raise the
+forward bias above the figures of section 1.4. The cold clamp level rests on
+the bleed into the well being far above every leakage of the well node.
+
+The ``levels`` bench of the sign-off run prints the forward bias of gm1's pair
+as 220 to 236 mV at -40 and 27 C but about 7 mV at 125 C on the extracted core,
+against about 45 mV in the schematic well-current record at 125 C. The
+difference was not examined.
+
+14.4 Untempered high_po head in the kit's model
 -----------------------------------------------
 
 In the kit's ngspice model, the head of res_high_po carries no temperature
 coefficient, while its body has about +514 ppm/K. Leaning on the heads would
 hide real drift, so the reference uses one long high_po segment whose head is
-about 0.9 % of the resistance. The ``ac_heads`` bench gives the head the body's
-coefficient, the likely behaviour of real silicon, and its project row holds
-TC_eff of f0 under 400 ppm/C. The figures below are from the sign-off run of
-2026-12-23 on the extracted core.
+a small part of the resistance. The ``ac_heads`` bench gives the head the
+body's coefficient, the likely behaviour of real silicon, and its project row
+holds TC_eff of f0 under 400 ppm/C. The figures below are from the sign-off run
+of 2026-12-23 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -883,25 +1185,13 @@ TC_eff of f0 under 400 ppm/C. The figures below are from the sign-off run of
      - ss_cold
      - ff_hot
    * - kit's model, ``ac`` bench
-     - 250
-     - 286
-     - 295
+     - 170.5
+     - 183.1
+     - 201.4
    * - head drifting like the body, ``ac_heads`` bench
-     - 253
-     - 283
-     - 297
+     - 171.9
+     - 180.9
+     - 202.9
 
-The two differ by at most 3 ppm/C, so the missing coefficient of the head
-moves the drift little in this design. A design with more or shorter high_po
-segments would depend on it far more.
-
-14.4 Stop-band floor
---------------------
-
-The attenuation stops growing at about 40 dB above 3 MHz. A run of the ``ac``
-deck at tt on the extracted core with every tail switched off (pbias shorted
-to vdd) still passes vin to vout at a flat −46.3 dB from 1 to 9 MHz, so a
-capacitive path through the OTAs' input devices couples the two pins (record
-Stop-band floor). The floor does not move with the bench's source and vcm
-resistors. A system that needs more than 40 dB of alias rejection above 2 MHz
-must add a pole of its own ahead of the ADC.
+The two differ by at most 2.2 ppm/C, so the missing coefficient of the head
+moves the drift little in this design.
