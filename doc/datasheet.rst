@@ -125,9 +125,10 @@ The blocks are listed below. Each is one hand-written SPICE subcircuit in
      - schematic, estimated wire loads
 
 The filter holds four ``well_bias`` instances, one for each OTA's pair and one
-for the replica pair, all with level on vinf. The tails have twice the former
-area (432 µm² against 21/1.5 units at the same W/L), because the vin reference
-doubles Q's sensitivity to a gm2–gm3 mismatch (section 4). The pair has half
+for the replica pair, all with level on vinf. Each tail's seven units of 29.4/2.1
+(432 µm²) have twice the area of the former 21/1.5 units at the same W/L,
+because the vin reference doubles Q's sensitivity to a gm2–gm3 mismatch
+(section 4). The pair has half
 the former gate area (35 µm² a side at the same W/L and density), which lowers
 the capacitive path from the input into vout.
 
@@ -627,7 +628,7 @@ trial at tt with one tail 1 % up gave f0 +0.98 % and Q −1.96 %. The tails were
 given twice their former area for this. In 30-sample schematic runs at tt
 before the input pole, Q σ/mean was 2.59 % with the former tails and 2.19 %
 with the larger ones, and with the pole in place it fell to about 1.05 %
-(record Stop band and interferer, section 4, schematic). The cause of that
+(the last two from record Stop band and interferer, section 4). The cause of that
 last fall was not analysed.
 
 The mismatch rows run 30 fixed-seed samples of the ``match`` bench at tt
@@ -693,8 +694,8 @@ extracted core.
      - 1.158
      - 2.220
 
-The bias error at 30 µs is about a hundred times that of the second revision
-(0.0012 % at worst), still a fifth of the 1 % limit. The cause was not
+The bias error at 30 µs is over a hundred times that of the second revision
+(0.0012 % at worst), and a fifth of the 1 % limit. The cause was not
 isolated. The switched start-up injects current until the reference passes
 about a third of its final value and then releases. The planted fault
 ``no_startup``, which wires the injector off, fails the settling row at every
@@ -868,7 +869,7 @@ and ``signoff run signoff/bias_mirror.toml`` of 2026-12-23, both of which ended
      - pair 2 × 4 fingers of 8.2/1.06 in common centroid (ABBA over BAAB) in
        a well of its own on the well port, seven tail units of 29.4/2.1 in a
        row, interdigitated NMOS mirror, dummies with all terminals on one net,
-       n-well ties and a substrate guard ring
+       n-well tie rings and a substrate guard ring
      - 0 and 0 errors
      - match, 17 devices and 7 ports
      - 235 fF

@@ -38,7 +38,7 @@ The drawn cells are listed below, with the figures of `signoff run signoff/ota.t
 
 | Cell | Size | Arrangement | DRC (KLayout, Magic) | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
-| `ota` | 2290 µm² (50.6 × 45.3 µm) | pair 2 × 4 fingers of 8.2/1.06 in common centroid (ABBA over BAAB) in a well of its own on the well port, seven tail units of 29.4/2.1 in a row, interdigitated NMOS mirror, dummies with all terminals on one net, n-well ties and a substrate guard ring | 0 and 0 errors | match (17 devices, 7 ports) | 235 fF |
+| `ota` | 2290 µm² (50.6 × 45.3 µm) | pair 2 × 4 fingers of 8.2/1.06 in common centroid (ABBA over BAAB) in a well of its own on the well port, seven tail units of 29.4/2.1 in a row, interdigitated NMOS mirror, dummies with all terminals on one net, n-well tie rings and a substrate guard ring | 0 and 0 errors | match (17 devices, 7 ports) | 235 fF |
 | `bias_mirror` | 2609 µm² (53.0 × 49.3 µm) | five replica tail units and six replica pair fingers drawn from the OTA's units, the replica pair in a well of its own, sink, cascode and cascode bias, the same rings | 0 and 0 errors | match (18 devices, 6 ports) | 218 fF |
 
 The pictures are `doc/ota_layout.png` and `doc/bias_mirror_layout.png`, made by `make layout-png`. The reference, `well_bias`, `input_pole`, the 22 MIM units (C1 14, C2 3, pole 5) and the top level are not drawn yet.
