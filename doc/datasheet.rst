@@ -181,8 +181,8 @@ takes the sink and sets its own forward voltage (about 45 mV at 125 C). When
 cold, the clamp limits, and the well sits near one low-density VSG above the
 input, about 0.23 V of forward bias, which follows neither vdd nor the input
 level. The junction current is at most the sink, under 0.04 % of the tail
-against a limit of 0.1 % (record Well forward bias of the input pairs, section
-2, schematic). The replica pair takes the same bias, so pbias tracks the
+against the 0.1 % allowed for it (record Well forward bias of the input pairs,
+section 2, schematic). The replica pair takes the same bias, so pbias tracks the
 tails. Section 2.3 gives the tail current with the input held at 0.5 V, and
 section 14.3 the effects that the kit's model leaves out.
 
