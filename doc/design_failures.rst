@@ -250,6 +250,11 @@ common source by a bias that falls with temperature, which gives the tails
 cold once the bias replica's gate went back to vcm: tail_hold read 2.18 and
 2.68 % at the ss, 1.62 V, -40 C crossings. A clamp of 20/2 gives about 0.24 V
 of forward bias when cold and brings them to about 1.5 and 1.8 %.
+The wells settle slowly after power-up, because they are charged by
+sub-nanoamp currents into about 0.2 pF each. The start-up figure (tail
+currents 20 us after the ramp against their final values) rose from 0.0012 %
+to 0.195 % at tt with the well bias in, still inside its 1 % row. The slow
+well is the likely cause. It was not probed.
 
 22. f0 range argument
 =====================

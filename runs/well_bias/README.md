@@ -47,3 +47,6 @@ With vin held at 0.5 V the forward bias and the junction current move by less th
 The forward-biased source junction is also the emitter-base junction of a vertical PNP (p+ source, n-well base, p-substrate collector). The kit's MOS model has no such device, so the simulation books the junction current as well current, while in silicon a multiple of it (the PNP's gain) leaves the pair's source for the substrate. At 125 °C, with about 0.9 nA of junction current, a gain of 10 costs about 0.5 % of the tail. At 27 °C and below the junction carries at most 57 pA and the effect vanishes.
 
 The model has no n-well to substrate leakage either. That leakage adds to the sink, so a hot well that leaks more than the sink raises the forward bias above the figures here. The clamp level rests on the bleed being far above every leakage of the well node. The figures are from the schematic with estimated loads, at DC.
+
+On the extracted core the `levels` bench of the sign-off run reads about 7 mV of forward bias for gm1's pair at 125 °C, against about 45 mV here. The extracted pair has its real diffusion, and the dummies, whose terminals are all on cs, stand in the same n-well, so the source junctions are larger and carry the same sink current at a lower voltage. This explanation was not checked by a separate run. The junction current is bounded by the sink either way.
+
