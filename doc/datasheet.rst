@@ -179,7 +179,7 @@ A sink of about 0.4 nA, copied from pbias, reaches the well through a clamp
 device whose gate is on the input level. When hot, the pair's source junction
 takes the sink and sets its own forward voltage (about 45 mV at 125 C). When
 cold, the clamp limits, and the well sits near one low-density VSG above the
-input, about 0.23 V of forward bias, which follows neither vdd nor the input
+input, about 0.24 V of forward bias, which follows neither vdd nor the input
 level. The junction current is at most the sink, under 0.04 % of the tail
 against the 0.1 % allowed for it (record Well forward bias of the input pairs,
 section 2, schematic). The replica pair takes the same bias, so pbias tracks the

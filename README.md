@@ -32,7 +32,7 @@ The blocks are listed below. Each is one hand-written SPICE subcircuit in `spice
 | `ota` | vdd vss inp inn out pbias well | PMOS pair of four fingers a side of 8.2/1.06 with its n-well on the well port, NMOS mirror load, weak-inversion PMOS tail of seven units of 29.4/2.1 | extracted layout, capacitance only |
 | `well_bias` | vdd vss pbias level well | forward bias of one pair's n-well below its common source: a sink of about 0.4 nA copied from pbias, reaching the well through a clamp device (20/2, gate on level) | schematic, estimated wire loads |
 
-The three OTAs of the filter are three instances of the one drawn `ota`. Four `well_bias` instances serve the three OTA pairs and the replica pair, all with level on vinf. When hot, each pair's source junction takes the sink and sets its own forward voltage (about 45 mV at 125 °C). When cold, the clamp limits, and the well sits about 0.23 V below the common source, which keeps every tail in saturation with the input held at 0.5 V. The junction current stays under 0.04 % of the tail (`runs/well_bias`, schematic).
+The three OTAs of the filter are three instances of the one drawn `ota`. Four `well_bias` instances serve the three OTA pairs and the replica pair, all with level on vinf. When hot, each pair's source junction takes the sink and sets its own forward voltage (about 45 mV at 125 °C). When cold, the clamp limits, and the well sits about 0.24 V below the common source, which keeps every tail in saturation with the input held at 0.5 V. The junction current stays under 0.04 % of the tail (`runs/well_bias`, schematic).
 
 The drawn cells are listed below, with the figures of `signoff run signoff/ota.toml` and `signoff run signoff/bias_mirror.toml` of 2026-12-23. Both runs ended `SIGNOFF PASS`.
 
