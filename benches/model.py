@@ -28,6 +28,7 @@ RAMP_START_S = 200e-6
 OFFSET_MAX_V = 0.02
 FLAT_MATCH   = 5e-4
 HIGH_FREQ_HZ = 10e6
+POLE_SHAPE   = 0.02
 OTAS         = ("gm1", "gm2", "gm3")
 SETS         = ("comp", "flat")
 
@@ -236,8 +237,27 @@ def filter_figures(run_dir, text):
             entry[label] = {"frequency": rows[0][0, 0], "y11": admittance[0, 0], "y22": admittance[1, 1]}
         if abs(entry["near"]["frequency"] / f0 - 1) > 1e-4 or abs(entry["high"]["frequency"] / HIGH_FREQ_HZ - 1) > 1e-9:
             raise BenchError(f"impedance columns at {celsius} C are not at f0 and {HIGH_FREQ_HZ:g} Hz")
+        entry["pole"] = input_pole(table_file(run_dir / f"pole_{celsius}.txt", 5), f0, celsius)
         result[celsius] = entry
     return result
+
+
+def input_pole(row, f0, celsius):
+    # The time constant that gives vinf its phase against the source at f0.
+    # The magnitude must then agree with one pole, or the RC state is the
+    # wrong description of the network.
+    if row.shape[0] != 1 or abs(row[0, 0] / f0 - 1) > 1e-4:
+        raise BenchError(f"pole_{celsius}.txt is not one point at f0")
+    response = complex(row[0, 1], row[0, 2]) / complex(row[0, 3], row[0, 4])
+    lag = -math.atan2(response.imag, response.real)
+    if not 0 < lag < math.pi / 2:
+        raise BenchError(f"vinf lags the source by {math.degrees(lag):.2f} degrees at f0, {celsius} C")
+    omega = 2 * math.pi * row[0, 0]
+    tau = math.tan(lag) / omega
+    shape = abs(response) * math.hypot(1, omega * tau) - 1
+    if abs(shape) > POLE_SHAPE:
+        raise BenchError(f"vinf at f0 is {shape * 100:+.2f} % off a single pole at {celsius} C")
+    return {"tau": tau, "shape": shape}
 
 
 def large_thd(text):
@@ -277,14 +297,15 @@ def number(value):
     return f"{value:.10e}"
 
 
-def write_parameters(path, corner, celsius, c1, c2, otas):
+def write_parameters(path, corner, celsius, c1, c2, pole, otas):
     lines = [
-        "hopsack_biquad_parameters 1",
+        "hopsack_biquad_parameters 2",
         f"corner {corner}",
         f"temperature_c {celsius}",
         f"vcm_v {VCM_V}",
         f"c1_f {number(c1)}",
         f"c2_f {number(c2)}",
+        f"pole_s {number(pole)}",
     ]
     for ota in otas:
         lines += [
@@ -372,7 +393,7 @@ def main():
         for tag in SETS:
             path = run_dir / f"params_{tag}_{celsius}.txt"
             write_parameters(path, corner, celsius, caps[celsius]["c1"], caps[celsius]["c2"],
-                             otas[tag][celsius])
+                             transistor[celsius]["pole"]["tau"], otas[tag][celsius])
             thd = tag == "comp" and celsius == corner_temperature
             model[tag][celsius] = run_model(path, thd)
 
@@ -406,7 +427,8 @@ def main():
                              f"{transistor[celsius]['q']:.6f}"])
     with open(run_dir / "model_parameters.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        header = ["temperature_c", "c1_pf", "c2_pf", "c2_y22_pf", "c1_10mhz_pf", "c2_10mhz_pf"]
+        header = ["temperature_c", "c1_pf", "c2_pf", "c2_y22_pf", "c1_10mhz_pf", "c2_10mhz_pf",
+                  "pole_ns", "pole_shape_pct"]
         for tag in SETS:
             for name in OTAS:
                 header += [f"{tag}_{name}_gm_us", f"{tag}_{name}_gout_ns", f"{tag}_{name}_vos_mv"]
@@ -414,6 +436,8 @@ def main():
         for celsius in TEMPERATURES:
             row = [celsius] + [f"{caps[celsius][key] * 1e12:.5f}"
                                for key in ("c1", "c2", "c2_y22", "c1_high", "c2_high")]
+            pole = transistor[celsius]["pole"]
+            row += [f"{pole['tau'] * 1e9:.4f}", f"{pole['shape'] * 100:.4f}"]
             for tag in SETS:
                 for ota in otas[tag][celsius]:
                     row += [f"{ota['gm'] * 1e6:.5f}", f"{ota['gout'] * 1e9:.4f}", f"{ota['vos'] * 1e3:.4f}"]

@@ -3,9 +3,10 @@ transistor filter figures for the behavioural model
 * model_filter.sp  f0, Q and node capacitances of the filter
 * ==============================================================================
 * Completed by benches/model.py, which puts the kit header and the cells in
-* front of this deck. It echoes f0 and Q, and writes column_T_B_N.txt, the
-* voltages of n1 and vout for a test current into node N (1 for n1, 2 for
-* vout) at temperature T, near f0 (B = 1) and at 10 MHz (B = 2).
+* front of this deck. It echoes f0 and Q, and writes pole_T.txt, vinf and
+* the source at f0, and column_T_B_N.txt, the voltages of n1 and vout for a
+* test current into node N (1 for n1, 2 for vout) at temperature T, near f0
+* (B = 1) and at 10 MHz (B = 2).
 
 .include benches/ac_fixture.inc
 
@@ -51,6 +52,11 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   let q = hpeak / hdc
   echo "filter $celsius $&fcross $&q"
   let const.fcap = fcross
+  destroy all
+
+  * input pole at f0, the source's 1 kohm included
+  ac lin 1 $&const.fcap $&const.fcap
+  wrdata pole_{$celsius}.txt v(xdut.vinf) v(sig)
   destroy all
 
   * impedance columns with the input at AC ground, near f0 and at 10 MHz

@@ -8,24 +8,28 @@ transconductor tables for the behavioural model
 * ------------------------------------------------------------------------------
 * Supply and bias chain
 * ------------------------------------------------------------------------------
+* vinf stands for the input pole's output at the input level. It holds the
+* replica's gate and the well bias clamps as the top level does.
 
 vsup     vdd      0        {vdd}
-vvcm     vcm      0        0.4
+vvinf    vinf     0        0.4
 
 xref     vdd      0        nbias    ptat_ref
-xbias    vdd      0        vcm      nbias    pbias    bias_mirror
+xbias    vdd      0        vinf     nbias    pbias    wellr    bias_mirror
+xwbr     vdd      0        pbias    vinf     wellr    well_bias
 
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* One differential source drives every OTA the way it is wired in the filter:
-* gm1 on both inputs, gm2 on its + input, gm3 on its - input.
+* One differential source drives every OTA the way the filter uses it: gm1 on
+* both inputs, gm2 on its + input with its - input on vinf, gm3 on its - input
+* with its + input on vinf.
 
 vvid     vid      0        dc 0 ac 1 pwl(0 -0.32 200u -0.32 64.2m 0.32)
-egm1p    in1p     vcm      vid      0        0.5
-egm1n    in1n     vcm      vid      0        -0.5
-egm2p    in2p     vcm      vid      0        1
-egm3n    in3n     vcm      vid      0        -1
+egm1p    in1p     vinf     vid      0        0.5
+egm1n    in1n     vinf     vid      0        -0.5
+egm2p    in2p     vinf     vid      0        1
+egm3n    in3n     vinf     vid      0        -1
 
 * Outputs held at 0.4 V, each source carrying its OTA's output current
 vhold    hold     0        0.4
@@ -37,27 +41,35 @@ vhold    hold     0        0.4
 vsupgm1  vdd      vddgm1   0
 vsupgm2  vdd      vddgm2   0
 vsupgm3  vdd      vddgm3   0
-xgm1     vddgm1   0        in1p     in1n     outgm1   pbias    ota
-xgm2     vddgm2   0        in2p     vcm      outgm2   pbias    ota
-xgm3     vddgm3   0        vcm      in3n     outgm3   pbias    ota
+xgm1     vddgm1   0        in1p     in1n     outgm1   pbias    well1    ota
+xgm2     vddgm2   0        in2p     vinf     outgm2   pbias    well2    ota
+xgm3     vddgm3   0        vinf     in3n     outgm3   pbias    well3    ota
 voutgm1  outgm1   hold     0
 voutgm2  outgm2   hold     0
 voutgm3  outgm3   hold     0
+xwb1     vdd      0        pbias    vinf     well1    well_bias
+xwb2     vdd      0        pbias    vinf     well2    well_bias
+xwb3     vdd      0        pbias    vinf     well3    well_bias
 
 * ------------------------------------------------------------------------------
 * Flat set, on a driven pbias
 * ------------------------------------------------------------------------------
+* The flat wells take their sink from pflat too, so that nothing in the set
+* follows the reference.
 
 vpflat   pflat    0        0.8
 vsupfl1  vdd      vddfl1   0
 vsupfl2  vdd      vddfl2   0
 vsupfl3  vdd      vddfl3   0
-xfl1     vddfl1   0        in1p     in1n     outfl1   pflat    ota
-xfl2     vddfl2   0        in2p     vcm      outfl2   pflat    ota
-xfl3     vddfl3   0        vcm      in3n     outfl3   pflat    ota
+xfl1     vddfl1   0        in1p     in1n     outfl1   pflat    wellf1   ota
+xfl2     vddfl2   0        in2p     vinf     outfl2   pflat    wellf2   ota
+xfl3     vddfl3   0        vinf     in3n     outfl3   pflat    wellf3   ota
 voutfl1  outfl1   hold     0
 voutfl2  outfl2   hold     0
 voutfl3  outfl3   hold     0
+xwbf1    vdd      0        pflat    vinf     wellf1   well_bias
+xwbf2    vdd      0        pflat    vinf     wellf2   well_bias
+xwbf3    vdd      0        pflat    vinf     wellf3   well_bias
 
 .options reltol=1e-5 abstol=1e-15 vntol=1e-8 noinit
 
