@@ -4,15 +4,15 @@
 
 `timescale 1ns / 1ps
 
-// Fourth-order Runge-Kutta at a fixed 10 ns step (STEP_S). vin and vcm are
-// sampled once a step, at its end, and the midpoint inputs are read off the
-// parabola through the last three samples. A stimulus must therefore change
-// between sample times, never at one.
+// Fourth-order Runge-Kutta at a fixed 10 ns step (STEP_S). vin is sampled
+// once a step, at its end, and the midpoint input is read off the parabola
+// through the last three samples. A stimulus must therefore change between
+// sample times, never at one.
 module hopsack_biquad #(
     parameter real STEP_S = 10e-9
 ) (
     input  real vin,
-    input  real vcm,
+    output real vinf,
     output real n1,
     output real vout
 );
@@ -31,6 +31,7 @@ module hopsack_biquad #(
     real   vcm_v;
     real   c1_f;
     real   c2_f;
+    real   pole_s;
 
     real   ota_vos     [3];
     real   ota_gout    [3];
@@ -132,20 +133,22 @@ module hopsack_biquad #(
     // Node equations
     // --------------------------------------------------------------------------
 
-    task automatic node_slopes(input real node1, input real node2, input real v_in,
-                               input real v_cm, output real dn1, output real dvout);
+    // gm2's - input and gm3's + input sit on vinf with gm1's + input
+    task automatic node_slopes(input real node_f, input real node1, input real node2,
+                               input real v_in, output real dvinf, output real dn1,
+                               output real dvout);
         real i1, i2, i3;
 
-        i1 = ota_current(GM1, v_in  - node2 - ota_vos[GM1]) - ota_gout[GM1] * (node1 - ota_vout[GM1]);
-        i2 = ota_current(GM2, node1 - v_cm  - ota_vos[GM2]) - ota_gout[GM2] * (node2 - ota_vout[GM2]);
-        i3 = ota_current(GM3, v_cm  - node2 - ota_vos[GM3]) - ota_gout[GM3] * (node2 - ota_vout[GM3]);
+        i1 = ota_current(GM1, node_f - node2  - ota_vos[GM1]) - ota_gout[GM1] * (node1 - ota_vout[GM1]);
+        i2 = ota_current(GM2, node1  - node_f - ota_vos[GM2]) - ota_gout[GM2] * (node2 - ota_vout[GM2]);
+        i3 = ota_current(GM3, node_f - node2  - ota_vos[GM3]) - ota_gout[GM3] * (node2 - ota_vout[GM3]);
+        dvinf = (v_in - node_f) / pole_s;
         dn1   = i1 / c1_f;
         dvout = (i2 + i3) / c2_f;
     endtask
 
     // samples 0, 1 and 2 are the step's end, its start and the step before
     real vin_sample [3];
-    real vcm_sample [3];
 
     function automatic real midpoint(real end_value, real start_value, real before_value);
         return 0.375 * end_value + 0.75 * start_value - 0.125 * before_value;
@@ -154,13 +157,16 @@ module hopsack_biquad #(
     task automatic advance();
         real h = STEP_S;
         real vin_mid = midpoint(vin_sample[0], vin_sample[1], vin_sample[2]);
-        real vcm_mid = midpoint(vcm_sample[0], vcm_sample[1], vcm_sample[2]);
-        real k1a, k1b, k2a, k2b, k3a, k3b, k4a, k4b;
+        real k1f, k1a, k1b, k2f, k2a, k2b, k3f, k3a, k3b, k4f, k4a, k4b;
 
-        node_slopes(n1, vout, vin_sample[1], vcm_sample[1], k1a, k1b);
-        node_slopes(n1 + 0.5 * h * k1a, vout + 0.5 * h * k1b, vin_mid, vcm_mid, k2a, k2b);
-        node_slopes(n1 + 0.5 * h * k2a, vout + 0.5 * h * k2b, vin_mid, vcm_mid, k3a, k3b);
-        node_slopes(n1 + h * k3a, vout + h * k3b, vin_sample[0], vcm_sample[0], k4a, k4b);
+        node_slopes(vinf, n1, vout, vin_sample[1], k1f, k1a, k1b);
+        node_slopes(vinf + 0.5 * h * k1f, n1 + 0.5 * h * k1a, vout + 0.5 * h * k1b,
+                    vin_mid, k2f, k2a, k2b);
+        node_slopes(vinf + 0.5 * h * k2f, n1 + 0.5 * h * k2a, vout + 0.5 * h * k2b,
+                    vin_mid, k3f, k3a, k3b);
+        node_slopes(vinf + h * k3f, n1 + h * k3a, vout + h * k3b,
+                    vin_sample[0], k4f, k4a, k4b);
+        vinf = vinf + h / 6.0 * (k1f + 2.0 * k2f + 2.0 * k3f + k4f);
         n1   = n1   + h / 6.0 * (k1a + 2.0 * k2a + 2.0 * k3a + k4a);
         vout = vout + h / 6.0 * (k1b + 2.0 * k2b + 2.0 * k3b + k4b);
     endtask
@@ -291,8 +297,8 @@ module hopsack_biquad #(
         if (file == 0)
             fail("cannot open the parameter file");
 
-        if (entry("hopsack_biquad_parameters") != 1.0)
-            fail($sformatf("format version %s is not 1", token));
+        if (entry("hopsack_biquad_parameters") != 2.0)
+            fail($sformatf("format version %s is not 2", token));
 
         expect_key("corner");
         next_token();
@@ -308,6 +314,10 @@ module hopsack_biquad #(
         c2_f          = entry("c2_f");
         if (c2_f <= 0.0)
             fail($sformatf("c2_f must be above zero, found %s", token));
+        // Runge-Kutta at STEP_S is neither stable nor accurate for a shorter pole
+        pole_s        = entry("pole_s");
+        if (!(pole_s >= 10.0 * STEP_S))
+            fail($sformatf("pole_s must be at least %g s, found %s", 10.0 * STEP_S, token));
 
         table_current = new[0];
         for (int ota = GM1; ota <= GM3; ota++)
@@ -337,23 +347,19 @@ module hopsack_biquad #(
         end
         load(file_path);
 
+        vinf = vcm_v;
         n1   = vcm_v;
         vout = vcm_v;
 
         // the first sample fills the input history and leaves the state alone
         #(STEP_S * 1e9);
-        for (int i = 0; i < 3; i++) begin
+        for (int i = 0; i < 3; i++)
             vin_sample[i] = vin;
-            vcm_sample[i] = vcm;
-        end
         forever begin
             #(STEP_S * 1e9);
-            for (int i = 2; i > 0; i--) begin
+            for (int i = 2; i > 0; i--)
                 vin_sample[i] = vin_sample[i - 1];
-                vcm_sample[i] = vcm_sample[i - 1];
-            end
             vin_sample[0] = vin;
-            vcm_sample[0] = vcm;
             advance();
         end
     end

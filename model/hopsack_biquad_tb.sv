@@ -25,12 +25,13 @@ module hopsack_biquad_tb;
 
     real vin;
     real vcm;
+    real vinf;
     real n1;
     real vout;
 
     hopsack_biquad #(.STEP_S(STEP_S)) dut (
         .vin  (vin),
-        .vcm  (vcm),
+        .vinf (vinf),
         .n1   (n1),
         .vout (vout)
     );
@@ -64,19 +65,23 @@ module hopsack_biquad_tb;
         real sample;
         real last_out;
         real last_n1;
+        real last_vinf;
 
-        last_out = vout;
-        last_n1  = n1;
+        last_out  = vout;
+        last_n1   = n1;
+        last_vinf = vinf;
         for (int block = 1; block <= DC_BLOCKS_MAX; block++) begin
             repeat (DC_BLOCK)
                 step(level, sample);
             if (block > 1 && absolute(vout - last_out) < DC_SETTLED_V
-                          && absolute(n1 - last_n1) < DC_SETTLED_V) begin
+                          && absolute(n1 - last_n1) < DC_SETTLED_V
+                          && absolute(vinf - last_vinf) < DC_SETTLED_V) begin
                 settled = vout;
                 return;
             end
-            last_out = vout;
-            last_n1  = n1;
+            last_out  = vout;
+            last_n1   = n1;
+            last_vinf = vinf;
         end
         fail($sformatf("vout does not settle within %g s at vin = %g V",
                        DC_BLOCKS_MAX * DC_BLOCK * STEP_S, level));
