@@ -28,6 +28,7 @@ RUN_LIMIT_S = 120
 GM          = 17.8e-6
 C1          = 20e-12
 C2          = 10e-12
+TAU         = 3.3e-7
 VCM         = 0.4
 
 # Both simulators gave every printed digit (12 significant) alike on the
@@ -70,14 +71,15 @@ def two_sided(gm, scale_negative, scale_positive):
                               gm * scale_positive * np.tanh(v / scale_positive))
 
 
-def write_parameters(path, otas, c1=C1, c2=C2):
+def write_parameters(path, otas, c1=C1, c2=C2, tau=TAU):
     lines = [
-        "hopsack_biquad_parameters 1",
+        "hopsack_biquad_parameters 2",
         "corner tt",
         "temperature_c 27",
         f"vcm_v {VCM!r}",
         f"c1_f {c1!r}",
         f"c2_f {c2!r}",
+        f"pole_s {tau!r}",
     ]
     for name, ota in zip(NAMES, otas):
         lines += [
@@ -105,11 +107,12 @@ def realistic_otas():
     ]
 
 
-# gm2 clamps beyond 40 mV, so harmonics up to the ninth stand out
+# gm2 carries only C2's current, about 7 mV of input at 20 kHz and 200 mVpp.
+# It clamps beyond 4 mV here, so harmonics up to the ninth stand out.
 def clipping_otas():
     return [
         Ota(linear(GM), gout=3e-9),
-        Ota(linear(GM), gout=3e-9, first=-0.04, points=81),
+        Ota(linear(GM), gout=3e-9, first=-0.004, points=9),
         Ota(tanh_curve(GM, 0.07), gout=3e-9),
     ]
 
@@ -118,14 +121,28 @@ def clipping_otas():
 # Hand formulas
 # ------------------------------------------------------------------------------
 
-def linear_response(gms, gouts, c1=C1, c2=C2):
+# H(s) = P(s) (gm1 gm2 + (gm3 - gm2)(C1 s + g1)) / ((C1 s + g1)(C2 s + G) + gm1 gm2)
+def transfer(s, gms, gouts, c1, c2, tau):
     gm1, gm2, gm3 = gms
     g1, g2, g3 = gouts
     damping = gm3 + g2 + g3
-    constant = gm1 * gm2 + g1 * damping
-    f0 = math.sqrt(constant / (c1 * c2)) / (2.0 * math.pi)
-    q = math.sqrt(constant * c1 * c2) / (c1 * damping + c2 * g1)
-    gain = gm1 * gm2 / constant
+    pole = 1.0 / (1.0 + s * tau)
+    return pole * (gm1 * gm2 + (gm3 - gm2) * (c1 * s + g1)) / ((c1 * s + g1) * (c2 * s + damping) + gm1 * gm2)
+
+
+# f0 where the phase crosses -90 degrees, Q as |H(f0)|/|H(0)|
+def linear_response(gms, gouts, c1=C1, c2=C2, tau=TAU):
+    def phase(frequency):
+        return np.angle(transfer(2j * math.pi * frequency, gms, gouts, c1, c2, tau))
+
+    # the first crossing on an unwrapped sweep, then a root between its points
+    sweep = np.logspace(2, 7, 20001)
+    unwrapped = np.unwrap(phase(sweep))
+    index = int(np.argmax(unwrapped < -math.pi / 2))
+    assert index > 0, "no -90 degree crossing from 100 Hz to 10 MHz"
+    f0 = brentq(lambda f: phase(f) + math.pi / 2, sweep[index - 1], sweep[index], xtol=1e-9, rtol=1e-14)
+    gain = transfer(0.0, gms, gouts, c1, c2, tau).real
+    q = abs(transfer(2j * math.pi * f0, gms, gouts, c1, c2, tau)) / gain
     return f0, q, gain
 
 
@@ -136,7 +153,7 @@ def linear_rest(gms, otas, vin=VCM):
     matrix = np.array([[g1, gm1], [gm2, -(gm3 + g2 + g3)]])
     right = np.array([
         gm1 * (vin - first.vos) + g1 * first.vout,
-        gm2 * (VCM + second.vos) - g2 * second.vout - gm3 * (VCM - third.vos) - g3 * third.vout,
+        gm2 * (vin + second.vos) - g2 * second.vout - gm3 * (vin - third.vos) - g3 * third.vout,
     ])
     n1, vout = np.linalg.solve(matrix, right)
     return vout
@@ -146,7 +163,7 @@ def linear_rest(gms, otas, vin=VCM):
 # Independent integration for THD
 # ------------------------------------------------------------------------------
 
-def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, periods=8):
+def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, tau=TAU, periods=8):
     splines = [CubicSpline(ota.grid(), ota.curve(ota.grid()), bc_type="natural") for ota in otas]
 
     def current(k, vid):
@@ -154,14 +171,13 @@ def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, periods=8):
         return float(splines[k](min(max(vid, grid[0]), grid[-1])))
 
     def slopes(t, state, vin):
-        n1, vout = state
-        v_in = vin(t)
-        i1 = current(0, v_in - vout - otas[0].vos) - otas[0].gout * (n1 - otas[0].vout)
-        i2 = current(1, n1 - VCM - otas[1].vos) - otas[1].gout * (vout - otas[1].vout)
-        i3 = current(2, VCM - vout - otas[2].vos) - otas[2].gout * (vout - otas[2].vout)
-        return [i1 / c1, (i2 + i3) / c2]
+        vinf, n1, vout = state
+        i1 = current(0, vinf - vout - otas[0].vos) - otas[0].gout * (n1 - otas[0].vout)
+        i2 = current(1, n1 - vinf - otas[1].vos) - otas[1].gout * (vout - otas[1].vout)
+        i3 = current(2, vinf - vout - otas[2].vos) - otas[2].gout * (vout - otas[2].vout)
+        return [(vin(t) - vinf) / tau, i1 / c1, (i2 + i3) / c2]
 
-    rest = solve_ivp(slopes, (0.0, 200e-6), [VCM, VCM], args=(lambda t: VCM,),
+    rest = solve_ivp(slopes, (0.0, 200e-6), [VCM, VCM, VCM], args=(lambda t: VCM,),
                      method="DOP853", rtol=1e-11, atol=1e-15).y[:, -1]
     period = 1.0 / frequency
     drive = lambda t: VCM + amplitude * math.sin(2.0 * math.pi * frequency * t)
@@ -170,7 +186,7 @@ def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, periods=8):
 
     count = 4096
     times = (periods - 1) * period + period * np.arange(count) / count
-    spectrum = np.abs(np.fft.rfft(solution.sol(times)[1]))
+    spectrum = np.abs(np.fft.rfft(solution.sol(times)[2]))
     return 20.0 * math.log10(math.sqrt(np.sum(spectrum[2:10] ** 2)) / spectrum[1])
 
 
@@ -214,15 +230,26 @@ def error_lines(result):
 # Known answer
 # ------------------------------------------------------------------------------
 
+def test_reference_formula_without_the_pole_is_the_plain_biquad():
+    f0, q, gain = linear_response((GM, GM, GM), (0.0, 0.0, 0.0), tau=1e-15)
+
+    assert f0 == pytest.approx(GM / (2.0 * math.pi * math.sqrt(C1 * C2)), rel=1e-8)
+    assert q == pytest.approx(math.sqrt(C2 / C1), rel=1e-8)
+    assert gain == pytest.approx(1.0, rel=1e-12)
+
+
+# Doubling the pole moves f0 by 15 % and Q by 1.5 % in the first case.
 @pytest.mark.parametrize("simulator", SIMULATORS)
-@pytest.mark.parametrize("c1, c2", [(20e-12, 10e-12), (10e-12, 20e-12)])
-def test_ideal_otas_give_the_known_f0_and_q(tmp_path, simulator, c1, c2):
-    params = write_parameters(tmp_path / "ideal.txt", [Ota(linear(GM))] * 3, c1, c2)
+@pytest.mark.parametrize("c1, c2, tau", [(20e-12, 10e-12, TAU), (10e-12, 20e-12, TAU),
+                                         (20e-12, 10e-12, 2 * TAU), (17.5e-12, 6.07e-12, 3.53e-7)])
+def test_ideal_otas_give_the_known_f0_and_q(tmp_path, simulator, c1, c2, tau):
+    params = write_parameters(tmp_path / "ideal.txt", [Ota(linear(GM))] * 3, c1, c2, tau)
+    f0, q, _ = linear_response((GM, GM, GM), (0.0, 0.0, 0.0), c1, c2, tau)
 
     values = figures(run_model(simulator, params))
 
-    assert values["f0_khz"] == pytest.approx(GM / (2.0 * math.pi * math.sqrt(c1 * c2)) / 1e3, rel=0.005)
-    assert values["q"] == pytest.approx(math.sqrt(c2 / c1), rel=0.005)
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-5)
+    assert values["q"] == pytest.approx(q, rel=1e-5)
     assert values["dc_gain_db"] == pytest.approx(0.0, abs=1e-6)
     assert values["offset_mv"] == pytest.approx(0.0, abs=1e-6)
 
@@ -231,12 +258,16 @@ def test_ideal_otas_give_the_known_f0_and_q(tmp_path, simulator, c1, c2):
 # Unequal OTAs
 # ------------------------------------------------------------------------------
 
+# The last two cases leave the gm3 - gm2 term in the numerator, with either sign.
 @pytest.mark.parametrize("simulator", SIMULATORS)
-@pytest.mark.parametrize("first, second", [((1.1, 0.3e-6), (0.9, 0.1e-6)),
-                                           ((0.9, 0.1e-6), (1.1, 0.3e-6))])
-def test_unequal_otas_follow_the_linear_formulas(tmp_path, simulator, first, second):
-    gms = (first[0] * GM, second[0] * GM, GM)
-    gouts = (first[1], second[1], 0.2e-6)
+@pytest.mark.parametrize("scales, gouts", [
+    ((1.1, 0.9, 1.0), (0.3e-6, 0.1e-6, 0.2e-6)),
+    ((0.9, 1.1, 1.0), (0.1e-6, 0.3e-6, 0.2e-6)),
+    ((1.0, 0.9, 1.1), (0.2e-6, 0.1e-6, 0.3e-6)),
+    ((1.0, 1.1, 0.9), (0.2e-6, 0.3e-6, 0.1e-6)),
+])
+def test_unequal_otas_follow_the_linear_formulas(tmp_path, simulator, scales, gouts):
+    gms = tuple(scale * GM for scale in scales)
     otas = [Ota(linear(gm), gout=gout) for gm, gout in zip(gms, gouts)]
     params = write_parameters(tmp_path / "unequal.txt", otas)
     f0, q, gain = linear_response(gms, gouts)
@@ -340,7 +371,7 @@ def test_bad_thd_plusarg_stops_the_run(simulator, plusarg):
 
 GARBLED = [
     ("empty.txt",                "expected 'hopsack_biquad_parameters', found the end of the file"),
-    ("wrong_version.txt",        "format version 2 is not 1"),
+    ("wrong_version.txt",        "format version 1 is not 2"),
     ("key_out_of_place.txt",     "expected 'c1_f', found 'c2_f'"),
     ("missing_key.txt",          "expected 'current_a', found '-5.34e-06'"),
     ("ota_out_of_order.txt",     "expected ota 'gm1', found 'gm2'"),
@@ -353,6 +384,11 @@ GARBLED = [
     ("negative_step.txt",        "gm3 vid_step_v must be above zero"),
     ("zero_capacitance.txt",     "c2_f must be above zero"),
     ("negative_capacitance.txt", "c1_f must be above zero"),
+    ("missing_pole.txt",         "expected 'pole_s', found 'ota'"),
+    ("bad_pole.txt",             "pole_s is not a number: '3.3e-7s'"),
+    ("zero_pole.txt",            "pole_s must be at least 1e-07 s, found 0"),
+    ("negative_pole.txt",        "pole_s must be at least 1e-07 s, found -3.3e-07"),
+    ("short_pole.txt",           "pole_s must be at least 1e-07 s, found 5e-08"),
     ("trailing_junk.txt",        "expected 'end', found 'stop'"),
     ("extra_value.txt",          "expected 'end', found '8.01e-06'"),
     ("after_end.txt",            "found 'ota' after end"),
@@ -390,8 +426,10 @@ def test_run_without_a_file_stops(simulator):
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_unbroken_case_file_runs(simulator):
     values = figures(run_model(simulator, CASES / "valid.txt"))
+    f0, q, _ = linear_response((GM, GM, GM), (0.0, 0.0, 0.0))
 
-    assert values["f0_khz"] == pytest.approx(GM / (2.0 * math.pi * math.sqrt(C1 * C2)) / 1e3, rel=0.005)
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-5)
+    assert values["q"] == pytest.approx(q, rel=1e-5)
     assert values["linear_range_mv"] == pytest.approx(300.0 / 0.99, rel=1e-6)
 
 
