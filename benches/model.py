@@ -274,7 +274,7 @@ def capacitances(entry, gm3):
     # its own transconductance, whose excess phase reads as a negative
     # capacitance near f0. The model's transconductances are instantaneous, so
     # that term is taken out with gm3's AC transconductance from the block run.
-    # Left in, it puts the model's f0 2.3 to 3 % above the transistors'.
+    # Left in, it puts the model's f0 about 1.3 % above the transistors' at tt.
     near = entry["near"]
     omega = 2 * math.pi * near["frequency"]
     y3 = ac_at(gm3["ac"], near["frequency"])
