@@ -26,6 +26,9 @@ TABLE_STEP   = 1e-3
 TABLE_POINTS = 601
 RAMP_START_S = 200e-6
 OFFSET_MAX_V = 0.02
+LEVEL_FIRST  = 0.3
+LEVEL_STEP   = 0.01
+LEVEL_POINTS = 21
 FLAT_MATCH   = 5e-4
 HIGH_FREQ_HZ = 10e6
 POLE_SHAPE   = 0.02
@@ -176,14 +179,18 @@ def ota_parameters(run_dir, text):
         ramp = table_file(run_dir / f"ota_{celsius}.txt", 8)
         held = table_file(run_dir / f"gout_{celsius}.txt", 7)
         ac = table_file(run_dir / f"acgm_{celsius}.txt", 13)
+        level = table_file(run_dir / f"level_{celsius}.txt", 7)
         ramp = ramp[ramp[:, 0] >= RAMP_START_S]
         vid = ramp[:, 1]
         if np.any(np.diff(vid) <= 0) or vid[0] > grid[0] - OFFSET_MAX_V or vid[-1] < grid[-1] + OFFSET_MAX_V:
             raise BenchError(f"the vid ramp at {celsius} C does not cover the table")
         if np.max(np.diff(vid)) > TABLE_STEP:
             raise BenchError(f"the vid ramp at {celsius} C steps more than {TABLE_STEP * 1e3:g} mV")
-        if held.shape[0] != 3 or abs(held[1, 0] - VOUT_HOLD_V) > 1e-9:
+        if held.shape[0] != 3 or abs(held[1, 0]) > 1e-9:
             raise BenchError(f"gout_{celsius}.txt does not hold the three output points")
+        levels = LEVEL_FIRST + LEVEL_STEP * np.arange(LEVEL_POINTS)
+        if level.shape[0] != LEVEL_POINTS or np.max(np.abs(level[:, 0] - levels)) > 1e-9:
+            raise BenchError(f"level_{celsius}.txt does not hold the {LEVEL_POINTS} levels")
         for set_index, tag in enumerate(SETS):
             otas = []
             for index, name in enumerate(OTAS):
@@ -191,10 +198,15 @@ def ota_parameters(run_dir, text):
                 spline = CubicSpline(vid, ramp[:, 2 + column])
                 offset = zero_crossing(spline)
                 slope = (held[2, 1 + column] - held[0, 1 + column]) / (2 * GOUT_STEP_V)
+                # The level sweep moves the inputs with the output, so its slope
+                # is not the output's own. Only its square and cube are kept.
+                cube, square, _, _ = np.polyfit(level[:, 0] - VOUT_HOLD_V, level[:, 1 + column], 3)
                 otas.append({
                     "name": name,
                     "vos": offset,
                     "gout": -slope,
+                    "square": -square,
+                    "cube": -cube,
                     "gm": float(spline(offset, 1)),
                     "table": spline(grid + offset),
                     "ac": (ac[:, 0], ac[:, 1 + 2 * column] + 1j * ac[:, 2 + 2 * column]),
@@ -312,6 +324,8 @@ def write_parameters(path, corner, celsius, c1, c2, pole, otas):
             f"ota {ota['name']}",
             f"vos_v {number(ota['vos'])}",
             f"gout_s {number(ota['gout'])}",
+            f"gout_square_a_v2 {number(ota['square'])}",
+            f"gout_cube_a_v3 {number(ota['cube'])}",
             f"vout_v {VOUT_HOLD_V}",
             f"points {TABLE_POINTS}",
             f"vid_first_v {TABLE_FIRST}",

@@ -31,8 +31,10 @@ egm1n    in1n     vinf     vid      0        -0.5
 egm2p    in2p     vinf     vid      0        1
 egm3n    in3n     vinf     vid      0        -1
 
-* Outputs held at 0.4 V, each source carrying its OTA's output current
-vhold    hold     0        0.4
+* Outputs held at vinf, each source carrying its OTA's output current. In the
+* filter every output follows the input's level, so the level sweep moves
+* both together.
+vhold    hold     vinf     0
 
 * ------------------------------------------------------------------------------
 * Compensated set, on the reference's pbias
@@ -77,9 +79,11 @@ xwbf3    vdd      0        pflat    vinf     wellf3   well_bias
 * Sweeps
 * ------------------------------------------------------------------------------
 * Writes ota_T.txt (output currents against vid), gout_T.txt (output currents
-* at 0.39, 0.4 and 0.41 V) and acgm_T.txt (AC output currents for 1 V of vid)
-* for every temperature T, and echoes one line per temperature with the supply
-* currents and each set's pbias.
+* with the outputs 10 mV below, at and above vinf), acgm_T.txt (AC output
+* currents for 1 V of vid) and level_T.txt (output currents at vid = 0 with
+* vinf and the outputs swept together from 0.3 to 0.5 V) for every
+* temperature T, and echoes one line per temperature with the supply currents
+* and each set's pbias.
 
 .control
 set wr_singlescale
@@ -115,7 +119,8 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
 
   * compensated state, and the reference in its running state
   alter @vvid[dc] = 0
-  alter @vhold[dc] = 0.4
+  alter @vhold[dc] = 0
+  alter @vvinf[dc] = 0.4
   op
   let ratio = v(xref.ns) / (const.phit * ln(8))
   if ratio < const.ratio_lo
@@ -186,7 +191,7 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   destroy all
 
   * output conductance at vid = 0
-  dc vhold 0.39 0.41 0.01
+  dc vhold -0.01 0.01 0.01
   if length(v(hold)) = 3
     wrdata gout_{$celsius}.txt i(voutgm1) i(voutgm2) i(voutgm3) i(voutfl1) i(voutfl2) i(voutfl3)
   else
@@ -195,7 +200,7 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   destroy all
 
   * transconductance with its phase, outputs held
-  alter @vhold[dc] = 0.4
+  alter @vhold[dc] = 0
   ac dec 20 10k 10meg
   if length(frequency) = 61
     wrdata acgm_{$celsius}.txt i(voutgm1) i(voutgm2) i(voutgm3) i(voutfl1) i(voutfl2) i(voutfl3)
@@ -203,6 +208,16 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
     echo "FAILED: AC sweep stopped early at $celsius C"
   end
   destroy all
+
+  * output current against the common level at vid = 0
+  dc vvinf 0.3 0.5 0.01
+  if length(v(hold)) = 21
+    wrdata level_{$celsius}.txt i(voutgm1) i(voutgm2) i(voutgm3) i(voutfl1) i(voutfl2) i(voutfl3)
+  else
+    echo "FAILED: level sweep stopped early at $celsius C"
+  end
+  destroy all
+  alter @vvinf[dc] = 0.4
 end
 echo "done"
 .endc
