@@ -35,6 +35,8 @@ module hopsack_biquad #(
 
     real   ota_vos     [3];
     real   ota_gout    [3];
+    real   ota_square  [3];
+    real   ota_cube    [3];
     real   ota_vout    [3];
     int    ota_points  [3];
     real   ota_first   [3];
@@ -133,15 +135,23 @@ module hopsack_biquad #(
     // Node equations
     // --------------------------------------------------------------------------
 
+    // table current less the output's own, a cubic in the output voltage
+    function automatic real ota_output(int ota, real vid, real node);
+        real delta = node - ota_vout[ota];
+
+        return ota_current(ota, vid - ota_vos[ota])
+             - delta * (ota_gout[ota] + delta * (ota_square[ota] + delta * ota_cube[ota]));
+    endfunction
+
     // gm2's - input and gm3's + input sit on vinf with gm1's + input
     task automatic node_slopes(input real node_f, input real node1, input real node2,
                                input real v_in, output real dvinf, output real dn1,
                                output real dvout);
         real i1, i2, i3;
 
-        i1 = ota_current(GM1, node_f - node2  - ota_vos[GM1]) - ota_gout[GM1] * (node1 - ota_vout[GM1]);
-        i2 = ota_current(GM2, node1  - node_f - ota_vos[GM2]) - ota_gout[GM2] * (node2 - ota_vout[GM2]);
-        i3 = ota_current(GM3, node_f - node2  - ota_vos[GM3]) - ota_gout[GM3] * (node2 - ota_vout[GM3]);
+        i1 = ota_output(GM1, node_f - node2,  node1);
+        i2 = ota_output(GM2, node1  - node_f, node2);
+        i3 = ota_output(GM3, node_f - node2,  node2);
         dvinf = (v_in - node_f) / pole_s;
         dn1   = i1 / c1_f;
         dvout = (i2 + i3) / c2_f;
@@ -261,9 +271,11 @@ module hopsack_biquad #(
         if (at_end || token != ota_name(ota))
             fail($sformatf("expected ota '%s', found %s", ota_name(ota), shown(token)));
 
-        ota_vos[ota]  = entry("vos_v");
-        ota_gout[ota] = entry("gout_s");
-        ota_vout[ota] = entry("vout_v");
+        ota_vos[ota]    = entry("vos_v");
+        ota_gout[ota]   = entry("gout_s");
+        ota_square[ota] = entry("gout_square_a_v2");
+        ota_cube[ota]   = entry("gout_cube_a_v3");
+        ota_vout[ota]   = entry("vout_v");
         points        = entry("points");
         if (points != $floor(points) || points < 4.0 || points > 1.0e6)
             fail($sformatf("%s points must be a whole number from 4 to 1e6, found %s",
