@@ -48,6 +48,8 @@ class Ota:
     curve: Callable
     vos: float = 0.0
     gout: float = 0.0
+    square: float = 0.0
+    cube: float = 0.0
     vout: float = VCM
     first: float = -0.3
     step: float = 1e-3
@@ -86,6 +88,8 @@ def write_parameters(path, otas, c1=C1, c2=C2, tau=TAU):
             f"ota {name}",
             f"vos_v {ota.vos!r}",
             f"gout_s {ota.gout!r}",
+            f"gout_square_a_v2 {ota.square!r}",
+            f"gout_cube_a_v3 {ota.cube!r}",
             f"vout_v {ota.vout!r}",
             f"points {ota.points}",
             f"vid_first_v {ota.first!r}",
@@ -101,9 +105,9 @@ def write_parameters(path, otas, c1=C1, c2=C2, tau=TAU):
 
 def realistic_otas():
     return [
-        Ota(tanh_curve(1.01 * GM, 0.072, 0.04), vos=-1.2e-4, gout=3.1e-9),
-        Ota(tanh_curve(0.99 * GM, 0.074, -0.03), vos=2.0e-4, gout=2.9e-9),
-        Ota(tanh_curve(1.00 * GM, 0.070, 0.02), vos=5.0e-4, gout=3.0e-9),
+        Ota(tanh_curve(1.01 * GM, 0.072, 0.04), vos=-1.2e-4, gout=3.1e-9, square=2.3e-7, cube=-8.9e-7),
+        Ota(tanh_curve(0.99 * GM, 0.074, -0.03), vos=2.0e-4, gout=2.9e-9, square=-1.5e-7, cube=8.5e-7),
+        Ota(tanh_curve(1.00 * GM, 0.070, 0.02), vos=5.0e-4, gout=3.0e-9, square=1.9e-7, cube=-4.0e-7),
     ]
 
 
@@ -170,19 +174,24 @@ def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, tau=TAU, periods=8):
         grid = otas[k].grid()
         return float(splines[k](min(max(vid, grid[0]), grid[-1])))
 
+    def output(k, vid, node):
+        ota = otas[k]
+        delta = node - ota.vout
+        return current(k, vid - ota.vos) - ota.gout * delta - ota.square * delta ** 2 - ota.cube * delta ** 3
+
     def slopes(t, state, vin):
         vinf, n1, vout = state
-        i1 = current(0, vinf - vout - otas[0].vos) - otas[0].gout * (n1 - otas[0].vout)
-        i2 = current(1, n1 - vinf - otas[1].vos) - otas[1].gout * (vout - otas[1].vout)
-        i3 = current(2, vinf - vout - otas[2].vos) - otas[2].gout * (vout - otas[2].vout)
+        i1 = output(0, vinf - vout, n1)
+        i2 = output(1, n1 - vinf, vout)
+        i3 = output(2, vinf - vout, vout)
         return [(vin(t) - vinf) / tau, i1 / c1, (i2 + i3) / c2]
 
     rest = solve_ivp(slopes, (0.0, 200e-6), [VCM, VCM, VCM], args=(lambda t: VCM,),
-                     method="DOP853", rtol=1e-11, atol=1e-15).y[:, -1]
+                     method="DOP853", rtol=1e-11, atol=1e-15, first_step=1e-9).y[:, -1]
     period = 1.0 / frequency
     drive = lambda t: VCM + amplitude * math.sin(2.0 * math.pi * frequency * t)
     solution = solve_ivp(slopes, (0.0, periods * period), rest, args=(drive,),
-                         method="DOP853", rtol=1e-11, atol=1e-15, dense_output=True)
+                         method="DOP853", rtol=1e-11, atol=1e-15, first_step=1e-9, dense_output=True)
 
     count = 4096
     times = (periods - 1) * period + period * np.arange(count) / count
@@ -351,6 +360,25 @@ def test_thd_matches_an_independent_integration(tmp_path, simulator, otas, frequ
     assert values["thd_dbc"] == pytest.approx(expected, abs=1e-3)
 
 
+# Slow against f0, vout follows vin less gm1's output term over gm, so to first
+# order a square term q on gm1 gives HD2 = q a / (2 gm) and a cube term c gives
+# HD3 = c a^2 / (4 gm). The cube is kept small, because at ten times this value
+# the harmonic's own feedback takes 0.5 dB off it.
+@pytest.mark.parametrize("simulator", SIMULATORS)
+@pytest.mark.parametrize("square, cube, expected", [
+    (2e-6, 0.0, 20.0 * math.log10(2e-6 * 0.1 / (2.0 * GM))),
+    (0.0, 4e-6, 20.0 * math.log10(4e-6 * 0.1 ** 2 / (4.0 * GM))),
+], ids=["square", "cube"])
+def test_output_curvature_gives_the_static_harmonics(tmp_path, simulator, square, cube, expected):
+    otas = [Ota(linear(GM), square=square, cube=cube), Ota(linear(GM)), Ota(linear(GM))]
+    params = write_parameters(tmp_path / "curvature.txt", otas)
+
+    values = figures(run_model(simulator, params, "+thd", "+thd_freq=5e3"), thd=True)
+
+    assert values["thd_dbc"] == pytest.approx(expected, abs=0.1)
+    assert values["thd_dbc"] == pytest.approx(reference_thd(otas, 5e3, 0.1), abs=1e-3)
+
+
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_thd_is_printed_only_when_asked(simulator):
     figures(run_model(simulator, CASES / "valid.txt"), thd=False)
@@ -385,6 +413,8 @@ GARBLED = [
     ("zero_capacitance.txt",     "c2_f must be above zero"),
     ("negative_capacitance.txt", "c1_f must be above zero"),
     ("missing_pole.txt",         "expected 'pole_s', found 'ota'"),
+    ("missing_square.txt",       "expected 'gout_square_a_v2', found 'gout_cube_a_v3'"),
+    ("bad_cube.txt",             "gout_cube_a_v3 is not a number: '-8.9e-7x'"),
     ("bad_pole.txt",             "pole_s is not a number: '3.3e-7s'"),
     ("zero_pole.txt",            "pole_s must be at least 1e-07 s, found 0"),
     ("negative_pole.txt",        "pole_s must be at least 1e-07 s, found -3.3e-07"),
