@@ -26,8 +26,12 @@ TABLE_STEP   = 1e-3
 TABLE_POINTS = 601
 RAMP_START_S = 200e-6
 OFFSET_MAX_V = 0.02
+LEVEL_FIRST  = 0.3
+LEVEL_STEP   = 0.01
+LEVEL_POINTS = 21
 FLAT_MATCH   = 5e-4
 HIGH_FREQ_HZ = 10e6
+POLE_SHAPE   = 0.02
 OTAS         = ("gm1", "gm2", "gm3")
 SETS         = ("comp", "flat")
 
@@ -175,14 +179,18 @@ def ota_parameters(run_dir, text):
         ramp = table_file(run_dir / f"ota_{celsius}.txt", 8)
         held = table_file(run_dir / f"gout_{celsius}.txt", 7)
         ac = table_file(run_dir / f"acgm_{celsius}.txt", 13)
+        level = table_file(run_dir / f"level_{celsius}.txt", 7)
         ramp = ramp[ramp[:, 0] >= RAMP_START_S]
         vid = ramp[:, 1]
         if np.any(np.diff(vid) <= 0) or vid[0] > grid[0] - OFFSET_MAX_V or vid[-1] < grid[-1] + OFFSET_MAX_V:
             raise BenchError(f"the vid ramp at {celsius} C does not cover the table")
         if np.max(np.diff(vid)) > TABLE_STEP:
             raise BenchError(f"the vid ramp at {celsius} C steps more than {TABLE_STEP * 1e3:g} mV")
-        if held.shape[0] != 3 or abs(held[1, 0] - VOUT_HOLD_V) > 1e-9:
+        if held.shape[0] != 3 or abs(held[1, 0]) > 1e-9:
             raise BenchError(f"gout_{celsius}.txt does not hold the three output points")
+        levels = LEVEL_FIRST + LEVEL_STEP * np.arange(LEVEL_POINTS)
+        if level.shape[0] != LEVEL_POINTS or np.max(np.abs(level[:, 0] - levels)) > 1e-9:
+            raise BenchError(f"level_{celsius}.txt does not hold the {LEVEL_POINTS} levels")
         for set_index, tag in enumerate(SETS):
             otas = []
             for index, name in enumerate(OTAS):
@@ -190,10 +198,15 @@ def ota_parameters(run_dir, text):
                 spline = CubicSpline(vid, ramp[:, 2 + column])
                 offset = zero_crossing(spline)
                 slope = (held[2, 1 + column] - held[0, 1 + column]) / (2 * GOUT_STEP_V)
+                # The level sweep moves the inputs with the output, so its slope
+                # is not the output's own. Only its square and cube are kept.
+                cube, square, _, _ = np.polyfit(level[:, 0] - VOUT_HOLD_V, level[:, 1 + column], 3)
                 otas.append({
                     "name": name,
                     "vos": offset,
                     "gout": -slope,
+                    "square": -square,
+                    "cube": -cube,
                     "gm": float(spline(offset, 1)),
                     "table": spline(grid + offset),
                     "ac": (ac[:, 0], ac[:, 1 + 2 * column] + 1j * ac[:, 2 + 2 * column]),
@@ -236,8 +249,27 @@ def filter_figures(run_dir, text):
             entry[label] = {"frequency": rows[0][0, 0], "y11": admittance[0, 0], "y22": admittance[1, 1]}
         if abs(entry["near"]["frequency"] / f0 - 1) > 1e-4 or abs(entry["high"]["frequency"] / HIGH_FREQ_HZ - 1) > 1e-9:
             raise BenchError(f"impedance columns at {celsius} C are not at f0 and {HIGH_FREQ_HZ:g} Hz")
+        entry["pole"] = input_pole(table_file(run_dir / f"pole_{celsius}.txt", 5), f0, celsius)
         result[celsius] = entry
     return result
+
+
+def input_pole(row, f0, celsius):
+    # The time constant that gives vinf its phase against the source at f0.
+    # The magnitude must then agree with one pole, or the RC state is the
+    # wrong description of the network.
+    if row.shape[0] != 1 or abs(row[0, 0] / f0 - 1) > 1e-4:
+        raise BenchError(f"pole_{celsius}.txt is not one point at f0")
+    response = complex(row[0, 1], row[0, 2]) / complex(row[0, 3], row[0, 4])
+    lag = -math.atan2(response.imag, response.real)
+    if not 0 < lag < math.pi / 2:
+        raise BenchError(f"vinf lags the source by {math.degrees(lag):.2f} degrees at f0, {celsius} C")
+    omega = 2 * math.pi * row[0, 0]
+    tau = math.tan(lag) / omega
+    shape = abs(response) * math.hypot(1, omega * tau) - 1
+    if abs(shape) > POLE_SHAPE:
+        raise BenchError(f"vinf at f0 is {shape * 100:+.2f} % off a single pole at {celsius} C")
+    return {"tau": tau, "shape": shape}
 
 
 def large_thd(text):
@@ -254,7 +286,7 @@ def capacitances(entry, gm3):
     # its own transconductance, whose excess phase reads as a negative
     # capacitance near f0. The model's transconductances are instantaneous, so
     # that term is taken out with gm3's AC transconductance from the block run.
-    # Left in, it puts the model's f0 2.3 to 3 % above the transistors'.
+    # Left in, it puts the model's f0 about 1.3 % above the transistors' at tt.
     near = entry["near"]
     omega = 2 * math.pi * near["frequency"]
     y3 = ac_at(gm3["ac"], near["frequency"])
@@ -277,20 +309,23 @@ def number(value):
     return f"{value:.10e}"
 
 
-def write_parameters(path, corner, celsius, c1, c2, otas):
+def write_parameters(path, corner, celsius, c1, c2, pole, otas):
     lines = [
-        "hopsack_biquad_parameters 1",
+        "hopsack_biquad_parameters 2",
         f"corner {corner}",
         f"temperature_c {celsius}",
         f"vcm_v {VCM_V}",
         f"c1_f {number(c1)}",
         f"c2_f {number(c2)}",
+        f"pole_s {number(pole)}",
     ]
     for ota in otas:
         lines += [
             f"ota {ota['name']}",
             f"vos_v {number(ota['vos'])}",
             f"gout_s {number(ota['gout'])}",
+            f"gout_square_a_v2 {number(ota['square'])}",
+            f"gout_cube_a_v3 {number(ota['cube'])}",
             f"vout_v {VOUT_HOLD_V}",
             f"points {TABLE_POINTS}",
             f"vid_first_v {TABLE_FIRST}",
@@ -372,7 +407,7 @@ def main():
         for tag in SETS:
             path = run_dir / f"params_{tag}_{celsius}.txt"
             write_parameters(path, corner, celsius, caps[celsius]["c1"], caps[celsius]["c2"],
-                             otas[tag][celsius])
+                             transistor[celsius]["pole"]["tau"], otas[tag][celsius])
             thd = tag == "comp" and celsius == corner_temperature
             model[tag][celsius] = run_model(path, thd)
 
@@ -406,7 +441,8 @@ def main():
                              f"{transistor[celsius]['q']:.6f}"])
     with open(run_dir / "model_parameters.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        header = ["temperature_c", "c1_pf", "c2_pf", "c2_y22_pf", "c1_10mhz_pf", "c2_10mhz_pf"]
+        header = ["temperature_c", "c1_pf", "c2_pf", "c2_y22_pf", "c1_10mhz_pf", "c2_10mhz_pf",
+                  "pole_ns", "pole_shape_pct"]
         for tag in SETS:
             for name in OTAS:
                 header += [f"{tag}_{name}_gm_us", f"{tag}_{name}_gout_ns", f"{tag}_{name}_vos_mv"]
@@ -414,6 +450,8 @@ def main():
         for celsius in TEMPERATURES:
             row = [celsius] + [f"{caps[celsius][key] * 1e12:.5f}"
                                for key in ("c1", "c2", "c2_y22", "c1_high", "c2_high")]
+            pole = transistor[celsius]["pole"]
+            row += [f"{pole['tau'] * 1e9:.4f}", f"{pole['shape'] * 100:.4f}"]
             for tag in SETS:
                 for ota in otas[tag][celsius]:
                     row += [f"{ota['gm'] * 1e6:.5f}", f"{ota['gout'] * 1e9:.4f}", f"{ota['vos'] * 1e3:.4f}"]
