@@ -9,13 +9,14 @@ transconductor tables for the behavioural model
 * Supply and bias chain
 * ------------------------------------------------------------------------------
 * vinf stands for the input pole's output at the input level. It holds the
-* replica's gate and the well bias clamps as the top level does.
+* well bias clamps as the top level does. The replica's gate stays on vcm.
 
 vsup     vdd      0        {vdd}
 vvinf    vinf     0        0.4
+vvcm     vcm      0        0.4
 
 xref     vdd      0        nbias    ptat_ref
-xbias    vdd      0        vinf     nbias    pbias    wellr    bias_mirror
+xbias    vdd      0        vcm      nbias    pbias    wellr    bias_mirror
 xwbr     vdd      0        pbias    vinf     wellr    well_bias
 
 * ------------------------------------------------------------------------------
