@@ -105,20 +105,26 @@ def compose(deck, env, run_dir):
 
 def run_ngspice(deck, run_dir, last_line="done"):
     log = run_dir / (deck.stem + ".log")
+    err = run_dir / (deck.stem + ".err")
     started = time.monotonic()
-    with open(log, "w") as out:
+
+    # stderr goes to a file of its own, because ngspice's notes on stderr can
+    # land in the middle of an echoed line when both share one file
+    with open(log, "w") as out, open(err, "w") as errors:
         try:
             result = subprocess.run(
-                ["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT,
+                ["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=errors,
                 env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=NGSPICE_TIMEOUT_S)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{deck.name} ran past {NGSPICE_TIMEOUT_S} s (log {log})")
         except FileNotFoundError:
             raise BenchError("ngspice is not on PATH")
     text = log.read_text(errors="replace")
+    error_text = err.read_text(errors="replace")
     if result.returncode != 0:
-        raise BenchError(f"{deck.name} exited with status {result.returncode} (log {log})")
-    faults = [line.strip() for line in text.splitlines() if SPICE_FAULT.search(line)]
+        raise BenchError(f"{deck.name} exited with status {result.returncode} (log {log}, {err})")
+    faults = [line.strip() for line in (text + "\n" + error_text).splitlines()
+              if SPICE_FAULT.search(line)]
     if faults:
         raise BenchError(f"{deck.name}: {faults[0]} (log {log})")
     if not any(re.fullmatch(last_line, line.strip()) for line in text.splitlines()):
