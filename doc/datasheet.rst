@@ -906,38 +906,44 @@ res_high_po body.
 =====================
 
 The model (``model/hopsack_biquad.sv``) is real-number SystemVerilog that runs
-in Icarus and Verilator. It advances the two nodes of the loop with a
-fourth-order Runge-Kutta step of 10 ns,
+in Icarus and Verilator. It carries the input pole as one RC state (vinf) and
+advances it with the two nodes of the loop by a fourth-order Runge-Kutta step
+of 10 ns,
 
-   C1 · dv(n1)/dt = T1(vin − vout − Vos1) − go1 · (v(n1) − Vo1)
+   tau · dv(vinf)/dt = vin − v(vinf)
 
-   C2 · dv(vout)/dt = T2(v(n1) − vcm − Vos2) + T3(vcm − vout − Vos3) − (go2 · (vout − Vo2) + go3 · (vout − Vo3))
+   C1 · dv(n1)/dt = T1(v(vinf) − vout − Vos1) − O1(v(n1) − Vo1)
+
+   C2 · dv(vout)/dt = T2(v(n1) − v(vinf) − Vos2) + T3(v(vinf) − vout − Vos3) − O2(vout − Vo2) − O3(vout − Vo3)
 
 where Tk is the large-signal output current of OTA k against its differential
-input (a table of 601 points over ±0.3 V, interpolated by a cubic spline),
-gok its output conductance about the output voltage Vok at which the table was
-taken, Vosk its offset and C1 and C2 the node capacitances. f0 is taken from
-the model's time response to a 1 mV sine at the −90° crossing, Q as
-\|H(f0)\|/\|H(DC)\|, and THD over whole periods of a settled sine. Icarus and
-Verilator give the same figures to 12 digits. The model's own description
-(hopsack-biquad real-number model, sections 2 and 3) gives its parameter file
-and how to run it.
+input (a table of 601 points over ±0.3 V, interpolated by a cubic spline), Ok
+its output current against its own output voltage about Vok (a cubic with its
+output conductance and the square and cube terms of its load mirror), Vosk its
+offset, C1 and C2 the node capacitances and tau the pole's time constant. f0 is
+taken from the model's time response to a 1 mV sine at the −90° crossing of
+vout, Q as \|H(f0)\|/\|H(DC)\|, and THD over whole periods of a settled sine.
+Icarus and Verilator give the same figures to 12 digits. The model's own
+description (hopsack-biquad real-number model, sections 1 to 3) gives its
+parameter file and how to run it.
 
 The ``model`` bench is a command bench (``benches/model.py``) that makes the
 parameters at each corner from block runs of the netlist under sign-off, so a
 change of the circuit reaches the model. At each of the nine temperatures it
-runs the real bias chain loaded by three OTAs, wired at their inputs as in the
-filter, and records each OTA's output current against its input, its output
-conductance and its offset. A second set of three OTAs is run on a pbias that
-is set at each temperature so that every tail carries its 27 C current (flat
-bias). The node capacitances come from an AC two-port of the transistor filter
-at its f0, with gm3's own transconductance taken out of the vout admittance
-(the design failure notes, section 18). The bench then runs the model on each
-parameter file and compares it with the transistor filter of the same run,
-whose THD comes from the deck of the ``large`` bench run at the corner.
+runs the real bias chain, with its well bias, loaded by three OTAs wired at
+their inputs as in the filter, and records each OTA's output current against
+its input, against its output voltage and its offset. A second set of three
+OTAs is run on a pbias that is set at each temperature so that every tail
+carries its 27 C current (flat bias). The node capacitances come from an AC
+two-port of the transistor filter at its f0, with gm3's own transconductance
+taken out of the vout admittance (the design failure notes, section 18), and
+tau from the phase of vinf against the source at the same f0. The bench then
+runs the model on each parameter file and compares it with the transistor
+filter of the same run, whose THD comes from the deck of the ``large`` bench
+run at the corner.
 
 The figures below come from ``signoff sim signoff/hopsack_biquad.toml model
---corner tt,ss_cold,ff_hot`` of 2026-12-23, with the model fed from the
+--corner tt,ss_cold,ff_hot -j 3`` of 2026-12-23, with the model fed from the
 extracted core.
 
 .. list-table::
@@ -949,73 +955,74 @@ extracted core.
      - ss_cold
      - ff_hot
    * - Worst \|model f0 / transistor f0 − 1\| (%), limit 2
-     - 1.30
-     - 1.16
-     - 1.49
+     - 0.51
+     - 0.47
+     - 0.56
    * - f0 at 27 C (kHz)
-     - 199.8
-     - 155.6
-     - 259.5
+     - 195.2
+     - 153.4
+     - 252.8
    * - Q at 27 C
-     - 0.694
-     - 0.685
      - 0.705
+     - 0.695
+     - 0.716
    * - DC gain at 27 C (dB)
-     - −0.038
-     - −0.039
-     - −0.038
+     - −0.045
+     - −0.045
+     - −0.044
    * - Output offset at 27 C, no mismatch (mV)
-     - 1.01
-     - 1.06
-     - 0.96
+     - 1.22
+     - 1.27
+     - 1.17
    * - f0 TC_eff (ppm/C)
-     - 254
-     - 289
-     - 299
+     - 169
+     - 187
+     - 200
    * - f0 TC_eff with flat bias (ppm/C)
-     - 2353
-     - 2289
-     - 2411
+     - 1680
+     - 1630
+     - 1737
    * - THD at 200 mVpp, 20 kHz (dBc), stretch limit −46
-     - −42.5
-     - −33.0
-     - −51.7
+     - −72.2
+     - −68.8
+     - −64.9
    * - THD of the transistor filter, same run (dBc)
-     - −42.7
-     - −32.7
-     - −51.3
+     - −68.3
+     - −62.7
+     - −62.5
    * - THD difference, model minus transistors (dB)
-     - +0.23
-     - −0.24
-     - −0.42
+     - −4.0
+     - −6.1
+     - −2.4
    * - OTA linear range, 1 % from linear, worst OTA (mV)
-     - 18.7
-     - 18.4
-     - 18.8
+     - 19.3
+     - 19.3
+     - 19.2
 
-The model's f0 lies 1.10 to 1.49 % above the transistors' and its Q 2.0 to
-3.0 % below, over every corner and temperature. Each OTA's transconductance lags by about 14 ns, which the model's
-instantaneous tables cannot carry. The transistor DC gain at 27 C in the ``ac``
-bench of the same day is −0.041 dB (tt), −0.041 dB (ss_cold) and −0.040 dB
-(ff_hot). The model offset is the systematic offset of gm1 alone, because the
-block runs carry no mismatch.
+The model's f0 lies 0.47 to 0.56 % above the transistors' and its Q about
+1.6 % below at tt. The lag of each OTA's transconductance, which the model's
+instantaneous tables cannot carry, is the larger part of both. The model meets
+the THD stretch row at every corner, but it reads 2.4 to 6.1 dB lower than the
+transistors. In the filter every OTA's differential input stays within a few
+millivolts, so what is left of the distortion comes from the pairs' common
+level and the load mirrors' output currents, which follow the signal. The
+model's tables are taken at one common level and carry only the output terms,
+so the model's THD is a lower bound on the transistors'.
 
-The compensation holds f0 within TC_eff of 254 to 299 ppm/C, while the same
-OTAs on a flat bias drift by 2289 to 2411 ppm/C, about nine times as much. The
-plot below gives both, in percent of the 27 C value.
+The compensation holds the model's f0 within TC_eff of 169 to 200 ppm/C, while
+the same OTAs on a flat bias drift by 1630 to 1737 ppm/C, about nine to ten times as
+much. The plot below gives both, in percent of the 27 C value.
 
 .. figure:: model_f0_drift.png
 
    Model f0 against temperature with the PTAT bias and with flat bias, at the
-   three corners, from ``signoff sim`` of the model bench (model fed from the
+   three corners, from the model bench of the sign-off run (model fed from the
    extracted core).
 
 The planted fault ``ref_resistor_short`` makes the reference's generic_po
-segment 10 % short in its schematic, which stays schematic in every run. The
-model's f0 at tt then reads 214.6 kHz (transistors 211.9 kHz) and fails the
-project row that holds the model's f0 at tt within 194 to 206 kHz. This was
-run once by hand in a patched copy of the project, and the sign-off run
-repeats it in its faults check.
+segment 15 % short in its schematic, which stays schematic in every run. The
+model's f0 at tt then leaves the window of 194 to 206 kHz that the project row
+``model_f0_nominal`` holds, and the sign-off run's faults check catches it.
 
 13. Reproducing the figures
 ===========================

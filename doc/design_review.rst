@@ -131,9 +131,11 @@ it.
        is simulated, because the extracted layout replaces it.
      - serious
      - The fault that moves a figure of the model makes the generic_po
-       segment of ptat_ref, which stays schematic, 10 % short.
+       segment of ptat_ref, which stays schematic, 15 % short (10 % until
+       the third revision, whose lower nominal left that slip too close to
+       the window's edge).
      - The ``ref_resistor_short`` fault, which puts the model's f0 at tt
-       at 214.6 kHz against ``model_f0_nominal`` (194 to 206 kHz).
+       outside ``model_f0_nominal`` (194 to 206 kHz).
    * - R12
      - Dummy fingers tied to their own gate sit on a drain strip, so LVS
        keeps them as extra devices and fails.

@@ -45,7 +45,7 @@ The pictures are `doc/ota_layout.png` and `doc/bias_mirror_layout.png`, made by 
 
 ## 2. Results
 
-The table below gives the locked rows of the specification. The figures come from `signoff run signoff/hopsack_biquad.toml` of 2026-12-23 on the extracted core: `ota` and `bias_mirror` simulated from their extracted layouts (capacitance only), with `ptat_ref`, `well_bias`, `input_pole`, the MIM capacitors and the top-level wiring from the schematic. The sign-off command labels such runs "schematic", because some blocks stay schematic. A range gives the worst value over the corners tt, ss_cold and ff_hot and over the nine temperatures of each. The run ended `SIGNOFF FAIL`: its `model` bench exited with an error in the OTA block run at tt, so the model rows gave no value and the fault `ref_resistor_short` could not be judged. Every transistor row was met. The model rows below are not from this run. The full datasheet is `doc/datasheet.rst`, with the plots in `doc/`.
+The table below gives the locked rows of the specification. The figures come from `signoff run signoff/hopsack_biquad.toml` of 2026-12-23 on the extracted core: `ota` and `bias_mirror` simulated from their extracted layouts (capacitance only), with `ptat_ref`, `well_bias`, `input_pole`, the MIM capacitors and the top-level wiring from the schematic. The sign-off command labels such runs "schematic", because some blocks stay schematic. A range gives the worst value over the corners tt, ss_cold and ff_hot and over the nine temperatures of each. The model rows come from the `model` bench of the same configuration, whose real-number model is fed from block runs of the extracted core (`signoff sim signoff/hopsack_biquad.toml model --corner tt,ss_cold,ff_hot` of 2026-12-23). The full datasheet is `doc/datasheet.rst`, with the plots in `doc/`.
 
 | Figure | Limit | Result (extracted core) | Status |
 |---|---|---|---|
@@ -61,8 +61,8 @@ The table below gives the locked rows of the specification. The figures come fro
 | Bias settling 20 µs after a 10 µs ramp | ≤ 1 % | 0.195 % worst (tt) | met |
 | Step overshoot | ≤ 10 % | 0.78 % worst (ff_hot) | met |
 | Supply current at tt, 1.8 V, 27 °C | ≤ 40 µA | 14.37 µA | met |
-| Model f0 against transistors | ≤ 2 % | 1.49 % worst (ff_hot) | met |
-| Model THD at 200 mVpp, f0/10 (stretch) | ≤ −46 dBc | −42.5 (tt), −33.0 (ss_cold), −51.7 (ff_hot) dBc | missed at tt and ss_cold |
+| Model f0 against transistors | ≤ 2 % | 0.56 % worst (ff_hot) | met |
+| Model THD at 200 mVpp, f0/10 (stretch) | ≤ −46 dBc | −72.2 (tt), −68.8 (ss_cold), −64.9 (ff_hot) dBc | met |
 
 The project's own rows are listed below. They come from the same run, and the rows of ota alone and bias_mirror alone from `signoff run signoff/ota.toml` and `signoff run signoff/bias_mirror.toml`, all on the extracted core.
 
@@ -86,17 +86,17 @@ The project's own rows are listed below. They come from the same run, and the ro
 | Tail current kick after a 50 mV supply step | ≤ 15 % | 4.3 % | ff_hot |
 | OTA gain, ota alone (its own configuration) | ≥ 40 dB | 44.7 dB | ff_hot |
 | Tail over reference current, bias_mirror alone (its own configuration) | 1.30 to 1.45 | 1.342 to 1.383 | |
-| Model f0 at tt, 27 °C | 194 to 206 kHz | 199.8 kHz | tt only |
+| Model f0 at tt, 27 °C | 194 to 206 kHz | 195.2 kHz | tt only |
 
-Three planted faults are patches applied by the sign-off command to a copy of the project. `no_startup` wires the reference's start-up injector off and fails `bias_startup` at every corner. `ota_drain_contacts` leaves out the contact column of one drain strip of the OTA's pair, so that finger's drain is open and LVS of `ota` fails, which the `ota` run of 2026-12-23 caught. `ref_resistor_short` makes the reference's generic_po segment 10 % short in its schematic and is meant to fail the model's nominal row. In the run above it could not be judged, because the model row already gave no value without the fault.
+Three planted faults are patches applied by the sign-off command to a copy of the project. `no_startup` wires the reference's start-up injector off and fails `bias_startup` at every corner. `ota_drain_contacts` leaves out the contact column of one drain strip of the OTA's pair, so that finger's drain is open and LVS of `ota` fails, which the `ota` run of 2026-12-23 caught. `ref_resistor_short` makes the reference's generic_po segment 15 % short in its schematic, so the model, fed from the block runs, puts f0 at tt outside its nominal window, and the faults check of the sign-off run catches it.
 
 THD of vout for 200 mVpp at 20 kHz is −68.3 dBc at tt, −62.8 dBc at ss_cold and −62.5 dBc at ff_hot, against −42.7, −32.7 and −51.3 dBc before gm2 and gm3 took the input as their reference. The stop band stays below −58.4 (tt), −61.4 (ss_cold) and −55.8 dB (ff_hot) from 5 to 100 MHz, where it used to level off at about −39 dB. A 200 mVpp interferer shifts vout's average by −0.125, −0.142 and −0.190 mV at 1 MHz and by −0.013 to −0.015 mV at 10 MHz (`interferer_dc_mv`, tt, ss_cold and ff_hot, `signoff sim signoff/hopsack_biquad.toml interferer` of 2026-12-23, extracted core). That figure has no row. The sign-off run leaves it out, and `.ci/run` prints it at every corner.
 
-The records below were run once outside CI on 2026-12-23 on the extracted core with `signoff sim`. The 30-sample mismatch runs at ss_cold and ff_hot give Q σ/mean of 1.32 and 1.17 %, an offset \|mean\| + 3σ of 6.41 and 6.13 mV and TC_eff under mismatch of 275.7 and 269.7 ppm/°C. The output noise at tt is 48.8 µVrms from 10 Hz to 200 kHz, of which the pole's resistor takes about 11.8 µVrms in quadrature (schematic, `runs/stopband`). The output impedance was run at tt only. The corner crossings (`runs/crossings/crossings.toml`) show every block working at each crossing, with the tails within 1.81 % of their 0.4 V current at 0.5 V at the two ss, 1.62 V, −40 °C crossings. f0 at ss, 1.62 V, −40 °C with res and cap low reaches 261.4 kHz, above the 260 kHz of the f0 range. No locked corner covers that crossing, and no row holds it. Noise and output impedance at ss_cold and ff_hot and the linear input range were not run for this revision.
+The records below were run once outside CI on 2026-12-23 on the extracted core with `signoff sim`. The 30-sample mismatch runs at ss_cold and ff_hot give Q σ/mean of 1.32 and 1.17 %, an offset \|mean\| + 3σ of 6.41 and 6.13 mV and TC_eff under mismatch of 275.7 and 269.7 ppm/°C. The output noise at tt is 48.8 µVrms from 10 Hz to 200 kHz, of which the pole's resistor takes about 11.8 µVrms in quadrature (schematic, `runs/stopband`). The output impedance was run at tt only. The corner crossings (`runs/crossings/crossings.toml`) show every block working at each crossing, with the tails within 1.81 % of their 0.4 V current at 0.5 V at the two ss, 1.62 V, −40 °C crossings. f0 at ss, 1.62 V, −40 °C with res and cap low reaches 261.4 kHz, above the 260 kHz of the f0 range. No locked corner covers that crossing, so it is listed among the open items. Noise and output impedance at ss_cold and ff_hot and the linear input range were not run for this revision.
 
 The following items are open and printed by CI from `signoff/pending`.
 - The stretch row of f0 TC_eff at tt, 170.5 against 100 ppm/°C, set by the bow of gm over temperature (design failure notes, section 2).
-- The model's THD stretch row, missed at tt and ss_cold as above.
+- The f0 range at the ss, 1.62 V, −40 °C crossing with res and cap low, 261.4 kHz against 260 kHz, as above.
 - A tool item: the sign-off command accepts a run whose ngspice control section failed to parse (`PPerror`), so `.ci/run` fails on such a line in the sign-off logs in its place.
 
 ## 3. Getting started
