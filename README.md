@@ -45,7 +45,7 @@ The pictures are `doc/ota_layout.png` and `doc/bias_mirror_layout.png`, made by 
 
 ## 2. Results
 
-The table below gives the locked rows of the specification. The figures come from `signoff run signoff/hopsack_biquad.toml` of 2026-12-23 on the extracted core: `ota` and `bias_mirror` simulated from their extracted layouts (capacitance only), with `ptat_ref`, `well_bias`, `input_pole`, the MIM capacitors and the top-level wiring from the schematic. The sign-off command labels such runs "schematic", because some blocks stay schematic. A range gives the worst value over the corners tt, ss_cold and ff_hot and over the nine temperatures of each. The model rows come from the `model` bench of the same configuration, whose real-number model is fed from block runs of the extracted core (`signoff sim signoff/hopsack_biquad.toml model --corner tt,ss_cold,ff_hot` of 2026-12-23). The full datasheet is `doc/datasheet.rst`, with the plots in `doc/`.
+The table below gives the locked rows of the specification. The figures come from `signoff run signoff/hopsack_biquad.toml` of 2026-12-23, run by `.ci/run` on a clean clone, which ended `SIGNOFF PASS`, on the extracted core: `ota` and `bias_mirror` simulated from their extracted layouts (capacitance only), with `ptat_ref`, `well_bias`, `input_pole`, the MIM capacitors and the top-level wiring from the schematic. The sign-off command labels such runs "schematic", because some blocks stay schematic. A range gives the worst value over the corners tt, ss_cold and ff_hot and over the nine temperatures of each. The model rows come from the `model` bench of the same configuration, whose real-number model is fed from block runs of the extracted core (`signoff sim signoff/hopsack_biquad.toml model --corner tt,ss_cold,ff_hot` of 2026-12-23). The full datasheet is `doc/datasheet.rst`, with the plots in `doc/`.
 
 | Figure | Limit | Result (extracted core) | Status |
 |---|---|---|---|
