@@ -24,7 +24,7 @@ xref    vdd     0       nbias   ptat_ref
 vvcm    vcm_src 0       0.4
 rvcm    vcm_src vcm     1k
 
-xbias   vdd     0       cm_in   nbias   pbias   wellr   bias_mirror
+xbias   vdd     0       vcm     nbias   pbias   wellr   bias_mirror
 
 * ------------------------------------------------------------------------------
 * Device under test
