@@ -126,7 +126,7 @@ def run_ngspice(deck, run_dir, last_line="done"):
     faults = [line.strip() for line in (text + "\n" + error_text).splitlines()
               if SPICE_FAULT.search(line)]
     if faults:
-        raise BenchError(f"{deck.name}: {faults[0]} (log {log})")
+        raise BenchError(f"{deck.name}: {faults[0]} (log {log}, {err})")
     if not any(re.fullmatch(last_line, line.strip()) for line in text.splitlines()):
         raise BenchError(f"{deck.name} did not reach its end (log {log})")
     note(f"{deck.name} took {time.monotonic() - started:.0f} s")
