@@ -25,7 +25,7 @@ xwb2   vdd vss pbias vinf well2  well_bias
 xwb3   vdd vss pbias vinf well3  well_bias
 xwbr   vdd vss pbias vinf wellr  well_bias
 
-* C1, 14 units of 1.25 pF
+* C1, 15 units of 1.25 pF
 * MIM top plate on the signal, bottom plate on vss to keep its larger
 * parasitic off the integrating node.
 xc1_1  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
@@ -42,6 +42,7 @@ xc1_11 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc1_12 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc1_13 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc1_14 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc1_15 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
 * C2, 3 units
 * The input pole's lag raises Q, so C2 with the load and the inputs on vout

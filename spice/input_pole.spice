@@ -9,11 +9,11 @@
 * 3 MHz, and the pairs rectify whatever reaches their gates. Both are cut here,
 * ahead of all three inputs. The pole's phase at f0 is taken up by the C1 and
 * C2 counts and the reference's current.
-xr     in     out    vss    sky130_fd_pr__res_high_po     w=0.69  l=110    $ 52 kohm, high_po for its lower TC
-xc_1   out    vss    sky130_fd_pr__cap_mim_m3_1  w=24.85 l=24.85             $ five units of C1's 1.25 pF, 6.25 pF
-xc_2   out    vss    sky130_fd_pr__cap_mim_m3_1  w=24.85 l=24.85
-xc_3   out    vss    sky130_fd_pr__cap_mim_m3_1  w=24.85 l=24.85
-xc_4   out    vss    sky130_fd_pr__cap_mim_m3_1  w=24.85 l=24.85
-xc_5   out    vss    sky130_fd_pr__cap_mim_m3_1  w=24.85 l=24.85
+* The driver's source resistance adds to xr, so xr is made large against it
+* and the capacitor small. The pair gates on out then couple vout back into
+* the pole through xr, which raises Q by about 0.02, so C1 carries one more
+* unit than the capacitor ratio alone would need.
+xr     in     out    vss    sky130_fd_pr__res_high_po     w=0.69  l=435    $ about 205 kohm, f0 moves -0.1 %/kohm of source
+xc     out    vss    sky130_fd_pr__cap_mim_m3_1  w=24.85 l=24.85             $ one unit of C1's 1.25 pF
 
 .ends input_pole
