@@ -31,7 +31,6 @@ LEVEL_STEP   = 0.01
 LEVEL_POINTS = 21
 FLAT_MATCH   = 5e-4
 HIGH_FREQ_HZ = 10e6
-POLE_SHAPE   = 0.02
 OTAS         = ("gm1", "gm2", "gm3")
 SETS         = ("comp", "flat")
 
@@ -245,37 +244,17 @@ def filter_figures(run_dir, text):
         f0, q = filters[celsius]
         entry = {"f0": f0, "q": q}
         for band, label in ((1, "near"), (2, "high")):
-            # columns of Z: n1 and vout for a test current into n1, then vout
-            rows = [table_file(run_dir / f"column_{celsius}_{band}_{node}.txt", 5) for node in (1, 2)]
-            if any(row.shape[0] != 1 for row in rows) or rows[0][0, 0] != rows[1][0, 0]:
+            # column N of Z: vinf, n1 and vout for a test current into node N
+            rows = [table_file(run_dir / f"column_{celsius}_{band}_{node}.txt", 7) for node in (0, 1, 2)]
+            if any(row.shape[0] != 1 for row in rows) or len({row[0, 0] for row in rows}) != 1:
                 raise BenchError(f"impedance columns at {celsius} C do not hold one frequency")
-            impedance = np.array([[complex(rows[0][0, 1], rows[0][0, 2]), complex(rows[1][0, 1], rows[1][0, 2])],
-                                  [complex(rows[0][0, 3], rows[0][0, 4]), complex(rows[1][0, 3], rows[1][0, 4])]])
-            admittance = np.linalg.inv(impedance)
-            entry[label] = {"frequency": rows[0][0, 0], "y11": admittance[0, 0], "y22": admittance[1, 1]}
+            impedance = np.array([[complex(rows[column][0, 1 + 2 * node], rows[column][0, 2 + 2 * node])
+                                   for column in range(3)] for node in range(3)])
+            entry[label] = {"frequency": rows[0][0, 0], "y": np.linalg.inv(impedance)}
         if abs(entry["near"]["frequency"] / f0 - 1) > 1e-4 or abs(entry["high"]["frequency"] / HIGH_FREQ_HZ - 1) > 1e-9:
             raise BenchError(f"impedance columns at {celsius} C are not at f0 and {HIGH_FREQ_HZ:g} Hz")
-        entry["pole"] = input_pole(table_file(run_dir / f"pole_{celsius}.txt", 5), f0, celsius)
         result[celsius] = entry
     return result
-
-
-def input_pole(row, f0, celsius):
-    # The time constant that gives vinf its phase against the source at f0.
-    # The magnitude must then agree with one pole, or the RC state is the
-    # wrong description of the network.
-    if row.shape[0] != 1 or abs(row[0, 0] / f0 - 1) > 1e-4:
-        raise BenchError(f"pole_{celsius}.txt is not one point at f0")
-    response = complex(row[0, 1], row[0, 2]) / complex(row[0, 3], row[0, 4])
-    lag = -math.atan2(response.imag, response.real)
-    if not 0 < lag < math.pi / 2:
-        raise BenchError(f"vinf lags the source by {math.degrees(lag):.2f} degrees at f0, {celsius} C")
-    omega = 2 * math.pi * row[0, 0]
-    tau = math.tan(lag) / omega
-    shape = abs(response) * math.hypot(1, omega * tau) - 1
-    if abs(shape) > POLE_SHAPE:
-        raise BenchError(f"vinf at f0 is {shape * 100:+.2f} % off a single pole at {celsius} C")
-    return {"tau": tau, "shape": shape}
 
 
 def large_thd(text):
@@ -287,24 +266,41 @@ def large_thd(text):
         raise BenchError("large.sp printed no THD")
 
 
-def capacitances(entry, gm3):
-    # C1 = Im(Y11)/w at f0. gm3 is wired from vout to vout, so Y22 also holds
-    # its own transconductance, whose excess phase reads as a negative
-    # capacitance near f0. The model's transconductances are instantaneous, so
-    # that term is taken out with gm3's AC transconductance from the block run.
-    # Left in, it puts the model's f0 about 1.3 % above the transistors' at tt.
+def capacitances(entry, gm3, celsius):
+    # Nodes 0, 1 and 2 are vinf, n1 and vout. Only gate capacitance ties vinf
+    # to the other two, so the vinf row of Y gives both couplings, and its real
+    # part gives the pole's resistor with the source's 1 kohm. gm3 is wired from
+    # vout to vout, so Y22 also holds its own transconductance, whose excess
+    # phase reads as a negative capacitance near f0. The model's
+    # transconductances are instantaneous, so that term is taken out with gm3's
+    # AC transconductance from the block run. Left in, it puts the model's f0
+    # about 1.3 % above the transistors' at tt.
     near = entry["near"]
     omega = 2 * math.pi * near["frequency"]
+    y = near["y"]
     y3 = ac_at(gm3["ac"], near["frequency"])
+    couple_out = -y[0, 2].imag / omega
+    couple_n1 = -y[0, 1].imag / omega
+    result = {
+        "pole_r": 1 / y[0, 0].real,
+        "pole_c": y[0, 0].imag / omega - couple_out - couple_n1,
+        "couple_out": couple_out,
+        "couple_n1": couple_n1,
+        "c1": y[1, 1].imag / omega - couple_n1,
+        "c2": (y[2, 2].imag - y3.imag) / omega - couple_out,
+        "c2_y22": y[2, 2].imag / omega,
+    }
+    for name in ("pole_r", "pole_c", "c1", "c2"):
+        if not result[name] > 0:
+            raise BenchError(f"{name} of the transistor filter is {result[name]:g} at {celsius} C")
+    for name in ("couple_out", "couple_n1"):
+        if not result[name] >= 0:
+            raise BenchError(f"{name} of the transistor filter is {result[name]:g} at {celsius} C")
     high = entry["high"]
     omega_high = 2 * math.pi * high["frequency"]
-    return {
-        "c1": near["y11"].imag / omega,
-        "c2": (near["y22"].imag - y3.imag) / omega,
-        "c2_y22": near["y22"].imag / omega,
-        "c1_high": high["y11"].imag / omega_high,
-        "c2_high": high["y22"].imag / omega_high,
-    }
+    result["c1_high"] = high["y"][1, 1].imag / omega_high
+    result["c2_high"] = high["y"][2, 2].imag / omega_high
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -315,15 +311,18 @@ def number(value):
     return f"{value:.10e}"
 
 
-def write_parameters(path, corner, celsius, c1, c2, pole, otas):
+def write_parameters(path, corner, celsius, caps, otas):
     lines = [
-        "hopsack_biquad_parameters 2",
+        "hopsack_biquad_parameters 3",
         f"corner {corner}",
         f"temperature_c {celsius}",
         f"vcm_v {VCM_V}",
-        f"c1_f {number(c1)}",
-        f"c2_f {number(c2)}",
-        f"pole_s {number(pole)}",
+        f"c1_f {number(caps['c1'])}",
+        f"c2_f {number(caps['c2'])}",
+        f"pole_r_ohm {number(caps['pole_r'])}",
+        f"pole_c_f {number(caps['pole_c'])}",
+        f"couple_out_f {number(caps['couple_out'])}",
+        f"couple_n1_f {number(caps['couple_n1'])}",
     ]
     for ota in otas:
         lines += [
@@ -409,11 +408,10 @@ def main():
     model = {tag: {} for tag in SETS}
     caps = {}
     for celsius in TEMPERATURES:
-        caps[celsius] = capacitances(transistor[celsius], otas["comp"][celsius][2])
+        caps[celsius] = capacitances(transistor[celsius], otas["comp"][celsius][2], celsius)
         for tag in SETS:
             path = run_dir / f"params_{tag}_{celsius}.txt"
-            write_parameters(path, corner, celsius, caps[celsius]["c1"], caps[celsius]["c2"],
-                             transistor[celsius]["pole"]["tau"], otas[tag][celsius])
+            write_parameters(path, corner, celsius, caps[celsius], otas[tag][celsius])
             thd = tag == "comp" and celsius == corner_temperature
             model[tag][celsius] = run_model(path, thd)
 
@@ -448,7 +446,7 @@ def main():
     with open(run_dir / "model_parameters.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         header = ["temperature_c", "c1_pf", "c2_pf", "c2_y22_pf", "c1_10mhz_pf", "c2_10mhz_pf",
-                  "pole_ns", "pole_shape_pct"]
+                  "pole_kohm", "pole_pf", "couple_out_pf", "couple_n1_pf"]
         for tag in SETS:
             for name in OTAS:
                 header += [f"{tag}_{name}_gm_us", f"{tag}_{name}_gout_ns", f"{tag}_{name}_vos_mv"]
@@ -456,8 +454,8 @@ def main():
         for celsius in TEMPERATURES:
             row = [celsius] + [f"{caps[celsius][key] * 1e12:.5f}"
                                for key in ("c1", "c2", "c2_y22", "c1_high", "c2_high")]
-            pole = transistor[celsius]["pole"]
-            row += [f"{pole['tau'] * 1e9:.4f}", f"{pole['shape'] * 100:.4f}"]
+            row += [f"{caps[celsius]['pole_r'] / 1e3:.4f}"]
+            row += [f"{caps[celsius][key] * 1e12:.5f}" for key in ("pole_c", "couple_out", "couple_n1")]
             for tag in SETS:
                 for ota in otas[tag][celsius]:
                     row += [f"{ota['gm'] * 1e6:.5f}", f"{ota['gout'] * 1e9:.4f}", f"{ota['vos'] * 1e3:.4f}"]

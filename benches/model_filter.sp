@@ -3,14 +3,15 @@ transistor filter figures for the behavioural model
 * model_filter.sp  f0, Q and node capacitances of the filter
 * ==============================================================================
 * Completed by benches/model.py, which puts the kit header and the cells in
-* front of this deck. It echoes f0 and Q, and writes pole_T.txt, vinf and
-* the source at f0, and column_T_B_N.txt, the voltages of n1 and vout for a
-* test current into node N (1 for n1, 2 for vout) at temperature T, near f0
-* (B = 1) and at 10 MHz (B = 2).
+* front of this deck. It echoes f0 and Q, and writes column_T_B_N.txt, the
+* voltages of vinf, n1 and vout for a test current into node N (0 for vinf,
+* 1 for n1, 2 for vout) at temperature T, near f0 (B = 1) and at 10 MHz
+* (B = 2), with the source at AC ground behind its 1 kohm.
 
 .include benches/ac_fixture.inc
 
-* AC test currents into the two integrating nodes
+* AC test currents into the pole's output and the two integrating nodes
+iinj0    0        xdut.vinf dc 0 ac 0
 iinj1    0        xdut.n1  dc 0 ac 0
 iinj2    0        vout     dc 0 ac 0
 
@@ -43,6 +44,7 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
 
   * f0 at -90 degrees and Q, read as benches/f0_sweep.inc reads them
   alter @vsig[acmag] = 1
+  alter @iinj0[acmag] = 0
   alter @iinj1[acmag] = 0
   alter @iinj2[acmag] = 0
   ac dec 100 100 10meg
@@ -54,11 +56,6 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   let const.fcap = fcross
   destroy all
 
-  * input pole at f0, the source's 1 kohm included
-  ac lin 1 $&const.fcap $&const.fcap
-  wrdata pole_{$celsius}.txt v(xdut.vinf) v(sig)
-  destroy all
-
   * impedance columns with the input at AC ground, near f0 and at 10 MHz
   alter @vsig[acmag] = 0
   foreach fsel 1 2
@@ -67,19 +64,17 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
     else
       let const.fnow = 10e6
     end
-    foreach node 1 2
-      if $node = 1
-        alter @iinj1[acmag] = 1
-        alter @iinj2[acmag] = 0
-      else
-        alter @iinj1[acmag] = 0
-        alter @iinj2[acmag] = 1
-      end
+    foreach node 0 1 2
+      alter @iinj0[acmag] = 0
+      alter @iinj1[acmag] = 0
+      alter @iinj2[acmag] = 0
+      alter @iinj{$node}[acmag] = 1
       ac lin 1 $&const.fnow $&const.fnow
-      wrdata column_{$celsius}_{$fsel}_{$node}.txt v(xdut.n1) v(vout)
+      wrdata column_{$celsius}_{$fsel}_{$node}.txt v(xdut.vinf) v(xdut.n1) v(vout)
       destroy all
     end
   end
+  alter @iinj0[acmag] = 0
   alter @iinj1[acmag] = 0
   alter @iinj2[acmag] = 0
   alter @vsig[acmag] = 1

@@ -31,7 +31,13 @@ module hopsack_biquad #(
     real   vcm_v;
     real   c1_f;
     real   c2_f;
-    real   pole_s;
+    real   pole_r_ohm;
+    real   pole_c_f;
+    real   couple_out_f;
+    real   couple_n1_f;
+
+    // inverse of the capacitance matrix of vinf, n1 and vout
+    real   inverse [3][3];
 
     real   ota_vos     [3];
     real   ota_gout    [3];
@@ -147,14 +153,43 @@ module hopsack_biquad #(
     task automatic node_slopes(input real node_f, input real node1, input real node2,
                                input real v_in, output real dvinf, output real dn1,
                                output real dvout);
-        real i1, i2, i3;
+        real current [3];
 
-        i1 = ota_output(GM1, node_f - node2,  node1);
-        i2 = ota_output(GM2, node1  - node_f, node2);
-        i3 = ota_output(GM3, node_f - node2,  node2);
-        dvinf = (v_in - node_f) / pole_s;
-        dn1   = i1 / c1_f;
-        dvout = (i2 + i3) / c2_f;
+        current[0] = (v_in - node_f) / pole_r_ohm;
+        current[1] = ota_output(GM1, node_f - node2,  node1);
+        current[2] = ota_output(GM2, node1  - node_f, node2)
+                   + ota_output(GM3, node_f - node2,  node2);
+        dvinf = inverse[0][0] * current[0] + inverse[0][1] * current[1] + inverse[0][2] * current[2];
+        dn1   = inverse[1][0] * current[0] + inverse[1][1] * current[1] + inverse[1][2] * current[2];
+        dvout = inverse[2][0] * current[0] + inverse[2][1] * current[1] + inverse[2][2] * current[2];
+    endtask
+
+    // The pair gates on vinf couple it to vout and n1, so the three node
+    // capacitances form one symmetric matrix, inverted once by cofactors.
+    task automatic invert_capacitances();
+        real matrix [3][3];
+        real determinant;
+
+        matrix[0][0] = pole_c_f + couple_out_f + couple_n1_f;
+        matrix[0][1] = -couple_n1_f;
+        matrix[0][2] = -couple_out_f;
+        matrix[1][0] = -couple_n1_f;
+        matrix[1][1] = c1_f + couple_n1_f;
+        matrix[1][2] = 0.0;
+        matrix[2][0] = -couple_out_f;
+        matrix[2][1] = 0.0;
+        matrix[2][2] = c2_f + couple_out_f;
+
+        for (int row = 0; row < 3; row++)
+            for (int column = 0; column < 3; column++)
+                inverse[column][row] =
+                    matrix[(row + 1) % 3][(column + 1) % 3] * matrix[(row + 2) % 3][(column + 2) % 3]
+                  - matrix[(row + 1) % 3][(column + 2) % 3] * matrix[(row + 2) % 3][(column + 1) % 3];
+        determinant = matrix[0][0] * inverse[0][0] + matrix[0][1] * inverse[1][0]
+                    + matrix[0][2] * inverse[2][0];
+        for (int row = 0; row < 3; row++)
+            for (int column = 0; column < 3; column++)
+                inverse[row][column] = inverse[row][column] / determinant;
     endtask
 
     // samples 0, 1 and 2 are the step's end, its start and the step before
@@ -309,8 +344,8 @@ module hopsack_biquad #(
         if (file == 0)
             fail("cannot open the parameter file");
 
-        if (entry("hopsack_biquad_parameters") != 2.0)
-            fail($sformatf("format version %s is not 2", token));
+        if (entry("hopsack_biquad_parameters") != 3.0)
+            fail($sformatf("format version %s is not 3", token));
 
         expect_key("corner");
         next_token();
@@ -326,10 +361,23 @@ module hopsack_biquad #(
         c2_f          = entry("c2_f");
         if (c2_f <= 0.0)
             fail($sformatf("c2_f must be above zero, found %s", token));
+        pole_r_ohm    = entry("pole_r_ohm");
+        if (!(pole_r_ohm > 0.0))
+            fail($sformatf("pole_r_ohm must be above zero, found %s", token));
+        pole_c_f      = entry("pole_c_f");
+        if (!(pole_c_f > 0.0))
+            fail($sformatf("pole_c_f must be above zero, found %s", token));
         // Runge-Kutta at STEP_S is neither stable nor accurate for a shorter pole
-        pole_s        = entry("pole_s");
-        if (!(pole_s >= 10.0 * STEP_S))
-            fail($sformatf("pole_s must be at least %g s, found %s", 10.0 * STEP_S, token));
+        if (!(pole_r_ohm * pole_c_f >= 10.0 * STEP_S))
+            fail($sformatf("pole_r_ohm x pole_c_f must be at least %g s, found %g s",
+                           10.0 * STEP_S, pole_r_ohm * pole_c_f));
+        couple_out_f  = entry("couple_out_f");
+        if (!(couple_out_f >= 0.0))
+            fail($sformatf("couple_out_f must not be negative, found %s", token));
+        couple_n1_f   = entry("couple_n1_f");
+        if (!(couple_n1_f >= 0.0))
+            fail($sformatf("couple_n1_f must not be negative, found %s", token));
+        invert_capacitances();
 
         table_current = new[0];
         for (int ota = GM1; ota <= GM3; ota++)

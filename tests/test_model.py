@@ -29,6 +29,7 @@ GM          = 17.8e-6
 C1          = 20e-12
 C2          = 10e-12
 TAU         = 3.3e-7
+POLE_R      = 2e5
 VCM         = 0.4
 
 # Both simulators gave every printed digit (12 significant) alike on the
@@ -73,15 +74,19 @@ def two_sided(gm, scale_negative, scale_positive):
                               gm * scale_positive * np.tanh(v / scale_positive))
 
 
-def write_parameters(path, otas, c1=C1, c2=C2, tau=TAU):
+# tau is the pole's resistor times its capacitance to ground alone
+def write_parameters(path, otas, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0):
     lines = [
-        "hopsack_biquad_parameters 2",
+        "hopsack_biquad_parameters 3",
         "corner tt",
         "temperature_c 27",
         f"vcm_v {VCM!r}",
         f"c1_f {c1!r}",
         f"c2_f {c2!r}",
-        f"pole_s {tau!r}",
+        f"pole_r_ohm {POLE_R!r}",
+        f"pole_c_f {tau / POLE_R!r}",
+        f"couple_out_f {couple_out!r}",
+        f"couple_n1_f {couple_n1!r}",
     ]
     for name, ota in zip(NAMES, otas):
         lines += [
@@ -125,19 +130,38 @@ def clipping_otas():
 # Hand formulas
 # ------------------------------------------------------------------------------
 
-# H(s) = P(s) (gm1 gm2 + (gm3 - gm2)(C1 s + g1)) / ((C1 s + g1)(C2 s + G) + gm1 gm2)
-def transfer(s, gms, gouts, c1, c2, tau):
+# Without coupling, H(s) = P(s) (gm1 gm2 + (gm3 - gm2)(C1 s + g1)) /
+# ((C1 s + g1)(C2 s + G) + gm1 gm2). With it, the nodal equations of vinf, n1
+# and vout are solved at each s.
+def nodal_matrix(s, gms, gouts, c1, c2, tau, couple_out, couple_n1):
     gm1, gm2, gm3 = gms
     g1, g2, g3 = gouts
-    damping = gm3 + g2 + g3
-    pole = 1.0 / (1.0 + s * tau)
-    return pole * (gm1 * gm2 + (gm3 - gm2) * (c1 * s + g1)) / ((c1 * s + g1) * (c2 * s + damping) + gm1 * gm2)
+    s = np.asarray(s, dtype=complex)
+    matrix = np.zeros(s.shape + (3, 3), dtype=complex)
+    matrix[..., 0, 0] = 1.0 / POLE_R + s * (tau / POLE_R + couple_out + couple_n1)
+    matrix[..., 0, 1] = -s * couple_n1
+    matrix[..., 0, 2] = -s * couple_out
+    matrix[..., 1, 0] = -(gm1 + s * couple_n1)
+    matrix[..., 1, 1] = s * (c1 + couple_n1) + g1
+    matrix[..., 1, 2] = gm1
+    matrix[..., 2, 0] = gm2 - gm3 - s * couple_out
+    matrix[..., 2, 1] = -gm2
+    matrix[..., 2, 2] = s * (c2 + couple_out) + g2 + g3 + gm3
+    return matrix
+
+
+def transfer(s, gms, gouts, c1, c2, tau, couple_out=0.0, couple_n1=0.0):
+    matrix = nodal_matrix(s, gms, gouts, c1, c2, tau, couple_out, couple_n1)
+    source = np.zeros(matrix.shape[:-1] + (1,), dtype=complex)
+    source[..., 0, 0] = 1.0 / POLE_R
+    return np.linalg.solve(matrix, source)[..., 2, 0]
 
 
 # f0 where the phase crosses -90 degrees, Q as |H(f0)|/|H(0)|
-def linear_response(gms, gouts, c1=C1, c2=C2, tau=TAU):
+def linear_response(gms, gouts, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0):
     def phase(frequency):
-        return np.angle(transfer(2j * math.pi * frequency, gms, gouts, c1, c2, tau))
+        return np.angle(transfer(2j * math.pi * frequency, gms, gouts, c1, c2, tau,
+                                 couple_out, couple_n1))
 
     # the first crossing on an unwrapped sweep, then a root between its points
     sweep = np.logspace(2, 7, 20001)
@@ -145,8 +169,8 @@ def linear_response(gms, gouts, c1=C1, c2=C2, tau=TAU):
     index = int(np.argmax(unwrapped < -math.pi / 2))
     assert index > 0, "no -90 degree crossing from 100 Hz to 10 MHz"
     f0 = brentq(lambda f: phase(f) + math.pi / 2, sweep[index - 1], sweep[index], xtol=1e-9, rtol=1e-14)
-    gain = transfer(0.0, gms, gouts, c1, c2, tau).real
-    q = abs(transfer(2j * math.pi * f0, gms, gouts, c1, c2, tau)) / gain
+    gain = transfer(0.0, gms, gouts, c1, c2, tau, couple_out, couple_n1).real
+    q = abs(transfer(2j * math.pi * f0, gms, gouts, c1, c2, tau, couple_out, couple_n1)) / gain
     return f0, q, gain
 
 
@@ -167,7 +191,14 @@ def linear_rest(gms, otas, vin=VCM):
 # Independent integration for THD
 # ------------------------------------------------------------------------------
 
-def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, tau=TAU, periods=8):
+def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, tau=TAU, couple_out=0.0,
+                  couple_n1=0.0, periods=8):
+    capacitance = np.array([
+        [tau / POLE_R + couple_out + couple_n1, -couple_n1, -couple_out],
+        [-couple_n1, c1 + couple_n1, 0.0],
+        [-couple_out, 0.0, c2 + couple_out],
+    ])
+    inverse = np.linalg.inv(capacitance)
     splines = [CubicSpline(ota.grid(), ota.curve(ota.grid()), bc_type="natural") for ota in otas]
 
     def current(k, vid):
@@ -184,7 +215,7 @@ def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, tau=TAU, periods=8):
         i1 = output(0, vinf - vout, n1)
         i2 = output(1, n1 - vinf, vout)
         i3 = output(2, vinf - vout, vout)
-        return [(vin(t) - vinf) / tau, i1 / c1, (i2 + i3) / c2]
+        return inverse @ np.array([(vin(t) - vinf) / POLE_R, i1, i2 + i3])
 
     rest = solve_ivp(slopes, (0.0, 200e-6), [VCM, VCM, VCM], args=(lambda t: VCM,),
                      method="DOP853", rtol=1e-11, atol=1e-15, first_step=1e-9).y[:, -1]
@@ -247,6 +278,18 @@ def test_reference_formula_without_the_pole_is_the_plain_biquad():
     assert gain == pytest.approx(1.0, rel=1e-12)
 
 
+def test_nodal_solution_without_coupling_is_the_closed_form():
+    gms = (1.1 * GM, 0.9 * GM, 1.05 * GM)
+    gouts = (0.3e-6, 0.1e-6, 0.2e-6)
+    for frequency in (1e3, 2e5, 3e6):
+        s = 2j * math.pi * frequency
+        gm1, gm2, gm3 = gms
+        g1, g2, g3 = gouts
+        closed = (gm1 * gm2 + (gm3 - gm2) * (C1 * s + g1)) / (
+            (1.0 + s * TAU) * ((C1 * s + g1) * (C2 * s + gm3 + g2 + g3) + gm1 * gm2))
+        assert transfer(s, gms, gouts, C1, C2, TAU) == pytest.approx(closed, rel=1e-10)
+
+
 # Doubling the pole moves f0 by 15 % and Q by 1.5 % in the first case.
 @pytest.mark.parametrize("simulator", SIMULATORS)
 @pytest.mark.parametrize("c1, c2, tau", [(20e-12, 10e-12, TAU), (10e-12, 20e-12, TAU),
@@ -261,6 +304,38 @@ def test_ideal_otas_give_the_known_f0_and_q(tmp_path, simulator, c1, c2, tau):
     assert values["q"] == pytest.approx(q, rel=1e-5)
     assert values["dc_gain_db"] == pytest.approx(0.0, abs=1e-6)
     assert values["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+# The coupling of vinf to vout and to n1 through the pair gates. The two
+# values are swapped between the cases, so that a model that mixes them up
+# misses one of them.
+@pytest.mark.parametrize("simulator", SIMULATORS)
+@pytest.mark.parametrize("couple_out, couple_n1", [(0.3e-12, 0.1e-12), (0.1e-12, 0.3e-12)])
+def test_gate_coupling_follows_the_nodal_solution(tmp_path, simulator, couple_out, couple_n1):
+    c1, c2, tau = 17.5e-12, 6.07e-12, 3.5e-7
+    params = write_parameters(tmp_path / "coupled.txt", [Ota(linear(GM))] * 3, c1, c2, tau,
+                              couple_out, couple_n1)
+    f0, q, _ = linear_response((GM, GM, GM), (0.0, 0.0, 0.0), c1, c2, tau, couple_out, couple_n1)
+    uncoupled_f0, uncoupled_q, _ = linear_response((GM, GM, GM), (0.0, 0.0, 0.0), c1, c2, tau)
+
+    values = figures(run_model(simulator, params))
+
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-5)
+    assert values["q"] == pytest.approx(q, rel=1e-5)
+    assert abs(q / uncoupled_q - 1) > 1e-3
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_thd_with_coupling_matches_an_independent_integration(tmp_path, simulator):
+    otas = realistic_otas()
+    params = write_parameters(tmp_path / "coupled_thd.txt", otas, couple_out=0.2e-12,
+                              couple_n1=0.08e-12)
+    expected = reference_thd(otas, 40e3, 0.05, couple_out=0.2e-12, couple_n1=0.08e-12)
+
+    values = figures(run_model(simulator, params, "+thd", "+thd_freq=40e3", "+thd_amp=0.05"),
+                     thd=True)
+
+    assert values["thd_dbc"] == pytest.approx(expected, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -399,7 +474,7 @@ def test_bad_thd_plusarg_stops_the_run(simulator, plusarg):
 
 GARBLED = [
     ("empty.txt",                "expected 'hopsack_biquad_parameters', found the end of the file"),
-    ("wrong_version.txt",        "format version 1 is not 2"),
+    ("wrong_version.txt",        "format version 1 is not 3"),
     ("key_out_of_place.txt",     "expected 'c1_f', found 'c2_f'"),
     ("missing_key.txt",          "expected 'current_a', found '-5.34e-06'"),
     ("ota_out_of_order.txt",     "expected ota 'gm1', found 'gm2'"),
@@ -412,13 +487,16 @@ GARBLED = [
     ("negative_step.txt",        "gm3 vid_step_v must be above zero"),
     ("zero_capacitance.txt",     "c2_f must be above zero"),
     ("negative_capacitance.txt", "c1_f must be above zero"),
-    ("missing_pole.txt",         "expected 'pole_s', found 'ota'"),
+    ("missing_pole.txt",         "expected 'pole_r_ohm', found 'ota'"),
     ("missing_square.txt",       "expected 'gout_square_a_v2', found 'gout_cube_a_v3'"),
     ("bad_cube.txt",             "gout_cube_a_v3 is not a number: '-8.9e-7x'"),
-    ("bad_pole.txt",             "pole_s is not a number: '3.3e-7s'"),
-    ("zero_pole.txt",            "pole_s must be at least 1e-07 s, found 0"),
-    ("negative_pole.txt",        "pole_s must be at least 1e-07 s, found -3.3e-07"),
-    ("short_pole.txt",           "pole_s must be at least 1e-07 s, found 5e-08"),
+    ("bad_pole.txt",             "pole_r_ohm is not a number: '330kohm'"),
+    ("zero_pole.txt",            "pole_c_f must be above zero, found 0"),
+    ("negative_pole.txt",        "pole_r_ohm must be above zero, found -330000"),
+    ("short_pole.txt",           "pole_r_ohm x pole_c_f must be at least 1e-07 s, found 4.95e-08 s"),
+    ("negative_coupling.txt",    "couple_out_f must not be negative, found -1e-13"),
+    ("negative_coupling_n1.txt", "couple_n1_f must not be negative, found -5e-14"),
+    ("bad_coupling.txt",         "couple_n1_f is not a number: '5e-14F'"),
     ("trailing_junk.txt",        "expected 'end', found 'stop'"),
     ("extra_value.txt",          "expected 'end', found '8.01e-06'"),
     ("after_end.txt",            "found 'ota' after end"),
