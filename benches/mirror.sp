@@ -10,6 +10,7 @@ bias mirror of hopsack_biquad at rest
 .include spice/bias_mirror.spice
 .include spice/ota.spice
 .include spice/well_bias.spice
+.include spice/well_charge.spice
 .include spice/input_pole.spice
 
 * supply and sources, input at rest

@@ -10,6 +10,7 @@ transconductor tables for the behavioural model
 * ------------------------------------------------------------------------------
 * vinf stands for the input pole's output at the input level. It holds the
 * well bias clamps as the top level does. The replica's gate stays on vcm.
+* The wells' pre-charge is released, as in the filter once started.
 
 vsup     vdd      0        {vdd}
 vvinf    vinf     0        0.4
@@ -17,7 +18,7 @@ vvcm     vcm      0        0.4
 
 xref     vdd      0        nbias    ptat_ref
 xbias    vdd      0        vcm      nbias    pbias    wellr    bias_mirror
-xwbr     vdd      0        pbias    vinf     wellr    well_bias
+xwbr     vdd      0        pbias    vinf     wellr    vdd      vdd      well_bias
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -50,9 +51,9 @@ xgm3     vddgm3   0        vinf     in3n     outgm3   pbias    well3    ota
 voutgm1  outgm1   hold     0
 voutgm2  outgm2   hold     0
 voutgm3  outgm3   hold     0
-xwb1     vdd      0        pbias    vinf     well1    well_bias
-xwb2     vdd      0        pbias    vinf     well2    well_bias
-xwb3     vdd      0        pbias    vinf     well3    well_bias
+xwb1     vdd      0        pbias    vinf     well1    vdd      vdd      well_bias
+xwb2     vdd      0        pbias    vinf     well2    vdd      vdd      well_bias
+xwb3     vdd      0        pbias    vinf     well3    vdd      vdd      well_bias
 
 * ------------------------------------------------------------------------------
 * Flat set, on a driven pbias
@@ -70,9 +71,9 @@ xfl3     vddfl3   0        vinf     in3n     outfl3   pflat    wellf3   ota
 voutfl1  outfl1   hold     0
 voutfl2  outfl2   hold     0
 voutfl3  outfl3   hold     0
-xwbf1    vdd      0        pflat    vinf     wellf1   well_bias
-xwbf2    vdd      0        pflat    vinf     wellf2   well_bias
-xwbf3    vdd      0        pflat    vinf     wellf3   well_bias
+xwbf1    vdd      0        pflat    vinf     wellf1   vdd      vdd      well_bias
+xwbf2    vdd      0        pflat    vinf     wellf2   vdd      vdd      well_bias
+xwbf3    vdd      0        pflat    vinf     wellf3   vdd      vdd      well_bias
 
 .options reltol=1e-5 abstol=1e-15 vntol=1e-8 noinit
 

@@ -58,11 +58,11 @@ xload2  vdd     0       vcm     out     load2   pbias   well2   ota
 vload1  load1   0       0.4
 vload2  load2   0       0.4
 
-* Pair wells, each on its own well bias as in the filter
-xwb     vdd     0       pbias   cm_in   well    well_bias
-xwb1    vdd     0       pbias   cm_in   well1   well_bias
-xwb2    vdd     0       pbias   cm_in   well2   well_bias
-xwbr    vdd     0       pbias   cm_in   wellr   well_bias
+* Pair wells, each on its own well bias as in the filter, pre-charge released
+xwb     vdd     0       pbias   cm_in   well    vdd     vdd     well_bias
+xwb1    vdd     0       pbias   cm_in   well1   vdd     vdd     well_bias
+xwb2    vdd     0       pbias   cm_in   well2   vdd     vdd     well_bias
+xwbr    vdd     0       pbias   cm_in   wellr   vdd     vdd     well_bias
 
 xcl1    out     0       sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcl2    out     0       sky130_fd_pr__cap_mim_m3_1 w=35 l=35

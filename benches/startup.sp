@@ -34,8 +34,9 @@ let running = vector(4)
 let iddua    = 0
 let injectna = 0
 let irefua   = 0
+let prechargena = -1
 
-save i(vdd) @m.xsense1.msky130_fd_pr__pfet_01v8[id] @m.xsense2.msky130_fd_pr__pfet_01v8[id] @m.xsense3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xinj.msky130_fd_pr__nfet_01v8[id]
+save i(vdd) @m.xsense1.msky130_fd_pr__pfet_01v8[id] @m.xsense2.msky130_fd_pr__pfet_01v8[id] @m.xsense3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xinj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xwc.xft.msky130_fd_pr__nfet_01v8[id] @m.xdut.xwc.xdt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xwc.xren.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwb1.xsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwb2.xsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwb3.xsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwbr.xsw.msky130_fd_pr__pfet_01v8[id]
 tran 20n 200u
 
 * currents 20 us after the ramp and at the end
@@ -48,10 +49,24 @@ meas tran tail2_late  find @m.xsense2.msky130_fd_pr__pfet_01v8[id] at=200u
 meas tran tail3_early find @m.xsense3.msky130_fd_pr__pfet_01v8[id] at=30u
 meas tran tail3_late  find @m.xsense3.msky130_fd_pr__pfet_01v8[id] at=200u
 meas tran inject_late find @m.xdut.xref.xinj.msky130_fd_pr__nfet_01v8[id] at=200u
+
+* Once released, the pre-charge's tails, its replica source and the four
+* well switches carry no more than leakage. Devices parked in triode are left
+* out, because their currents ring from point to point under trapezoidal
+* integration at microvolts of drain voltage.
+let precharge = abs(@m.xdut.xwc.xft.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xwc.xdt.msky130_fd_pr__nfet_01v8[id])
+let precharge = precharge + abs(@m.xdut.xwc.xren.msky130_fd_pr__pfet_01v8[id])
+let precharge = precharge + abs(@m.xdut.xwb1.xsw.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xwb2.xsw.msky130_fd_pr__pfet_01v8[id])
+let precharge = precharge + abs(@m.xdut.xwb3.xsw.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xwbr.xsw.msky130_fd_pr__pfet_01v8[id])
+let precharge_late = -1
+meas tran precharge_late avg precharge from=180u to=200u
 meas tran idd_avg     avg  i(vdd)       from=180u to=200u
 let iddua    = -1e6*idd_avg
 let injectna = 1e9*abs(inject_late)
 let irefua   = 1e6*abs(iref_late)
+if precharge_late >= 0
+  let prechargena = 1e9*precharge_late
+end
 
 let early[0] = abs(iref_early)
 let early[1] = abs(tail1_early)
@@ -62,7 +77,9 @@ let late[1]  = abs(tail1_late)
 let late[2]  = abs(tail2_late)
 let late[3]  = abs(tail3_late)
 
-* running operating point from the nodesets
+* Final values from the running operating point that the nodesets steer to.
+* The wells settle over milliseconds once released, so the transient's end is
+* not final and the early currents are held against the op instead.
 op
 let running[0] = abs(@m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id])
 let running[1] = abs(@m.xsense1.msky130_fd_pr__pfet_01v8[id])
@@ -74,7 +91,7 @@ let settle = 100
 let drift  = 100
 if vecmin(late) > 1e-7
   if vecmin(running) > 1e-7
-    let settle = 100*vecmax(abs(early/late - 1))
+    let settle = 100*vecmax(abs(early/running - 1))
     let drift  = 100*vecmax(abs(late/running - 1))
     if drift > 10
       let settle = 100
@@ -86,6 +103,9 @@ echo "bias_settle_pct = $&settle"
 echo "running_error_pct = $&drift"
 echo "idd_ua = $&iddua"
 echo "startup_na = $&injectna"
+if prechargena >= 0
+  echo "precharge_na = $&prechargena"
+end
 echo "iref_final_ua = $&irefua"
 .endc
 

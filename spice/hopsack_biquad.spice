@@ -19,11 +19,12 @@ xgm1   vdd vss vinf vout n1   pbias well1  ota
 xgm2   vdd vss n1   vinf vout pbias well2  ota
 xgm3   vdd vss vinf vout vout pbias well3  ota
 
-* pair well bias, one for each well
-xwb1   vdd vss pbias vinf well1  well_bias
-xwb2   vdd vss pbias vinf well2  well_bias
-xwb3   vdd vss pbias vinf well3  well_bias
-xwbr   vdd vss pbias vinf wellr  well_bias
+* pair well bias, one for each well, and their pre-charge at start-up
+xwb1   vdd vss pbias vinf well1 charge run  well_bias
+xwb2   vdd vss pbias vinf well2 charge run  well_bias
+xwb3   vdd vss pbias vinf well3 charge run  well_bias
+xwbr   vdd vss pbias vinf wellr charge run  well_bias
+xwc    vdd vss pbias nbias vinf charge run  well_charge
 
 * C1, 14 units of 1.25 pF
 * MIM top plate on the signal, bottom plate on vss to keep its larger
@@ -58,5 +59,7 @@ cw_pbias pbias vss  40f
 cw_vin   vin   vss  20f
 cw_vinf  vinf  vss  30f
 cw_vcm   vcm   vss  40f
+cw_chg   charge vss  30f
+cw_run   run   vss  30f
 
 .ends hopsack_biquad

@@ -2,7 +2,7 @@
 * well_bias.spice  forward bias of one input pair's n-well
 * ==============================================================================
 
-.subckt well_bias vdd vss pbias level well
+.subckt well_bias vdd vss pbias level well charge run
 
 * ------------------------------------------------------------------------------
 * Sink
@@ -35,6 +35,14 @@ xlim     lx     level  well   well   sky130_fd_pr__pfet_01v8 w=20    l=2    ad=5
 xbn      bp     sd     vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=20   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about a quarter of the sink
 xbp      bp     bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
 xbleed   well   bp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* ------------------------------------------------------------------------------
+* Pre-charge
+* ------------------------------------------------------------------------------
+* Until run rises, the well is tied to charge, which well_charge holds at
+* a copy of the clamp's level. Its n-well sits on charge, not vdd, because with
+* the body on vdd the switch would be off at these levels.
+xsw      well   run    charge charge sky130_fd_pr__pfet_01v8 w=1     l=0.5  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ small, so its channel charge moves the well by about 2 mV at release
 
 * ------------------------------------------------------------------------------
 * Wire loads

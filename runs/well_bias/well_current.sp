@@ -18,8 +18,9 @@ cload   vout    0  2p
 
 .control
 * Forward current of the eight pair devices' source junctions, and the
-* clamp's and bleed's currents. Needs the schematic of ota, since an extracted
-* ota renumbers its devices.
+* currents of the clamp, the bleed and the released pre-charge switch, its
+* channel and drain junction together. Needs the schematic of ota, since an
+* extracted ota renumbers its devices.
 foreach level 0.4 0.5
   alter @vsig[dc] = $level
   foreach celsius -40 27 125
@@ -44,6 +45,7 @@ foreach level 0.4 0.5
     let tail = tail + abs(@m.xdut.xgm1.xtail7.msky130_fd_pr__pfet_01v8[id])
     let clampna = 1e9*abs(@m.xdut.xwb1.xlim.msky130_fd_pr__pfet_01v8[id])
     let bleedna = 1e9*abs(@m.xdut.xwb1.xbleed.msky130_fd_pr__pfet_01v8[id])
+    let switchna = 1e9*(abs(@m.xdut.xwb1.xsw.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xwb1.xsw.msky130_fd_pr__pfet_01v8[ibd]))
     let forward = 1000*(v(xdut.xgm1.cs) - v(xdut.well1))
     let vsd     = 1000*(v(vdd) - v(xdut.xgm1.cs))
     let junctionna = 1e9*junction
@@ -57,6 +59,7 @@ foreach level 0.4 0.5
     echo "tail_vsd_mv = $&vsd"
     echo "clamp_na = $&clampna"
     echo "bleed_na = $&bleedna"
+    echo "switch_na = $&switchna"
   end
 end
 .endc
