@@ -78,8 +78,9 @@ let late[2]  = abs(tail2_late)
 let late[3]  = abs(tail3_late)
 
 * Final values from the running operating point that the nodesets steer to.
-* The wells settle over milliseconds once released, so the transient's end is
-* not final and the early currents are held against the op instead.
+* The wells' sinks start only some hundreds of us after the ramp and move the
+* wells by up to 10 mV meanwhile, so the early currents are held against the
+* op, not against the transient's end.
 op
 let running[0] = abs(@m.xdut.xref.xnb.msky130_fd_pr__nfet_01v8[id])
 let running[1] = abs(@m.xsense1.msky130_fd_pr__pfet_01v8[id])

@@ -62,3 +62,25 @@ The figures at the other two crossings are given below.
 
 The reference runs at every crossing and the start-up branch carries at most 0.0051 nA after release. Every row of the filter is met at every crossing except the f0 range at ss, 1.62 V, −40 C with res and cap low, where f0 reaches 261.38 kHz at −40 C against 260 kHz. It is the res-low and cap-low corner with the cold end of the bow, as at ff_hot, where the margin is 0.05 %. The miss is listed among the open items. The tails hold their current within 1.81 % at the 0.5 V input at both ss crossings, against the 2 % of the tail_hold row, which first read 2.18 and 2.68 % there with a 1/8 clamp and set the clamp's final size.
 
+
+## 5. Pre-charge of the wells
+
+With the wells pre-charged at start-up (the `well_charge` block), the start-up and settle benches were run once on 2026-12-23 at all four crossings, on the extracted core, with
+
+```
+signoff sim runs/crossings/crossings.toml settle --corner ss_passive_low,ss_cold_low -j 2 --out DIR
+signoff sim runs/crossings/crossings.toml startup --corner ss_passive_low,ss_cold_low -j 2 --out DIR
+signoff sim runs/crossings/crossings.toml settle --corner ff_hot_low,ff_passive_high --out DIR
+signoff sim runs/crossings/crossings.toml startup --corner ff_hot_low,ff_passive_high --out DIR
+```
+
+The configuration now lists `well_charge` as a cell and holds the settle bench. The table gives gm1's forward bias 30 µs after the start of the supply ramp and settled, f0 at 30 µs against settled (`settle_f0_pct`), the bias settling against the settled operating point, and the pre-charge's current 170 to 190 µs after the ramp.
+
+| Crossing | Forward bias at 30 µs (mV) | Settled (mV) | f0 at 30 µs (%) | bias settle (%) | idd (uA) | pre-charge (nA) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, −40 C, res and cap low | 229.1 | 226.2 | −0.31 | 0.43 | 14.05 | 0.034 |
+| ss, 1.62 V, −40 C, typical passives | 227.4 | 223.4 | −0.30 | 0.31 | 12.05 | 0.020 |
+| ff, 1.62 V, 125 C | 22.4 | 7.2 | +0.41 | 0.14 | 17.38 | 0.082 |
+| ff, 1.98 V, 125 C, res and cap high | 19.3 | 6.7 | +0.32 | 0.08 | 15.17 | 0.095 |
+
+The pre-charge releases the wells 21.8 and 23.6 µs after the start of the ramp at the two ss crossings, against 25.9 µs at ss_cold, so the step at 30 µs follows the release by at least 4 µs everywhere. When hot, the driver holds the wells below their junction level until release, and they are 12 to 15 mV short of settled at 30 µs, which reads as f0 0.3 to 0.4 % high.
