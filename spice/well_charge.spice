@@ -80,7 +80,7 @@ xfa      fd     copy   ft     vss    sky130_fd_pr__nfet_01v8 w=0.5   l=4    ad=0
 xfb      body   body   ft     vss    sky130_fd_pr__nfet_01v8 w=0.5   l=4    ad=0.145   as=0.145   pd=1.58    ps=1.58
 xfc      fd     fd     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32    as=2.32    pd=16.58   ps=16.58
 xfd      body   fd     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32    as=2.32    pd=16.58   ps=16.58
-xft      ft     nbias  fe     vss    sky130_fd_pr__nfet_01v8 w=4     l=4    ad=1.16    as=1.16    pd=8.58    ps=8.58    $ about 0.4 uA, for the replica's 1.4 pF of n-well and gate
+xft      ft     nbias  fe     vss    sky130_fd_pr__nfet_01v8 w=4     l=4    ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 0.3 to 0.6 uA, for the replica's 1.4 pF of n-well and gate
 xfe      fe     runn   vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=2    ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * ------------------------------------------------------------------------------
@@ -90,12 +90,12 @@ xfe      fe     runn   vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=2    ad=0
 * holds the wells while their pairs' sources move as the filter settles. When
 * hot a well sits above the clamp's level, on its own junction, and the
 * driver pulls it down with no more than its tail, so the junction brings it
-* back within a few us of release.
+* most of the way back within a few us of release.
 xda      dd     copy   dt     vss    sky130_fd_pr__nfet_01v8 w=0.5   l=4    ad=0.145   as=0.145   pd=1.58    ps=1.58
 xdb      charge charge dt     vss    sky130_fd_pr__nfet_01v8 w=0.5   l=4    ad=0.145   as=0.145   pd=1.58    ps=1.58
 xdc      dd     dd     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32    as=2.32    pd=16.58   ps=16.58
 xdd      charge dd     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32    as=2.32    pd=16.58   ps=16.58
-xdt      dt     nbias  de     vss    sky130_fd_pr__nfet_01v8 w=4     l=4    ad=1.16    as=1.16    pd=8.58    ps=8.58    $ about 0.4 uA, slews the four wells at about 0.2 V/us
+xdt      dt     nbias  de     vss    sky130_fd_pr__nfet_01v8 w=4     l=4    ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 0.3 to 0.6 uA, slews the four wells at about 0.2 V/us
 xde      de     runn   vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=2    ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * After release charge goes to vdd, so the switches in well_bias, whose
