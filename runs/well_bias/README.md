@@ -63,5 +63,5 @@ The forward-biased source junction is also the emitter-base junction of a vertic
 
 The model has no n-well to substrate leakage either. That leakage adds to the sink, so a hot well that leaks more than the sink raises the forward bias above the figures here. The clamp level rests on the bleed being far above every leakage of the well node. The figures are from the schematic with estimated loads, at DC.
 
-On the extracted core the `levels` bench of the sign-off run reads about 7 mV of forward bias for gm1's pair at 125 °C, against about 45 mV here. The extracted pair has its real diffusion, and the dummies, whose terminals are all on cs, stand in the same n-well, so the source junctions are larger and carry the same sink current at a lower voltage. This explanation was not checked by a separate run. The junction current is bounded by the sink either way.
+On the extracted core the `levels` bench of the sign-off run reads about 7 mV of forward bias for gm1's pair at 125 °C, against about 45 mV here. The extracted pair has its real diffusion, and the dummies, whose terminals are all on cs, stand in the same n-well, so the source junctions are larger and carry the same sink current at a lower voltage. This explanation was not checked by a separate run. The junction current is bounded by the sink either way. The same larger junctions carry the difference between sink and bleed when cold as well, so on the extracted core the clamp passes the whole sink at every temperature and the well settles at 221 mV of forward bias at ss_cold and 233 mV at tt (settle bench), against 238 and 253 mV here. The pre-charge's copy carries the sink's current for this reason, and on the schematic it leaves the wells about 13 mV short of their settled forward bias at 30 µs (the settle bench run with `--schematic`).
 
