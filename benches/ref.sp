@@ -127,11 +127,16 @@ end
 * ------------------------------------------------------------------------------
 * tc_ref_ppm is the local slope at 42.5 C, (I(65) - I(27)) / (I(42.5) x 38 K).
 * tc_ref_span_ppm is (max - min) / (I(27) x 165 K).
+* iref_bend_ppm is the bend about 42.5 C, midway between the ends, given as the
+* quadratic coefficient that would make it: ((I(-40) + I(125)) / 2 - I(42.5))
+* / (I(42.5) x 82.5 K x 82.5 K), in ppm/K^2. It is negative for a current that
+* bends down at both ends.
 
 setplot const
 if ok > 0
   let tc_ref  = 1e6 * (itab[5] - itab[3]) / (itab[4] * 38)
   let tc_span  = 1e6 * (vecmax(itab) - vecmin(itab)) / (itab[3] * 165)
+  let bend     = 1e6 * ((itab[0] + itab[8]) / 2 - itab[4]) / (itab[4] * 82.5 * 82.5)
   let k = 0
   while k < 9
     let iua = 1e6 * itab[k]
@@ -140,6 +145,7 @@ if ok > 0
   end
   echo "tc_ref_ppm = $&tc_ref"
   echo "tc_ref_span_ppm = $&tc_span"
+  echo "iref_bend_ppm = $&bend"
   echo "startup_na = $&inj_na"
   echo "settle_pct = $&settle"
   echo "ref_idd_ua = $&idd_ua"

@@ -7,11 +7,12 @@
 * ------------------------------------------------------------------------------
 * Resistor mix
 * ------------------------------------------------------------------------------
-* Retune both lengths together to keep I_ref at 1.57 uA (tt, 27 C). More high_po
-* raises TC_ref. lgpo must stay above zero because the kit model rejects l = 0.
+* Retune both lengths together to keep the output at 1.62 uA (tt, 27 C). More
+* high_po raises TC_ref. lgpo must stay above zero because the kit model rejects
+* l = 0.
 
-.param lhpo = 32.92    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
-.param lgpo = 1160     $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
+.param lhpo = 31.67    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
+.param lgpo = 1115.9   $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
 
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 1:8
@@ -99,6 +100,39 @@ xpu8   su     vss    pu7    vdd    sky130_fd_pr__pfet_01v8  w=0.5  l=20   ad=0.1
 
 xsense su     n1     vss    vss    sky130_fd_pr__nfet_01v8  w=4    l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 0.16 of xn1, so it beats the pull-up at every corner
 xinj   pg     su     vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=8    ad=0.145  as=0.145  pd=1.58   ps=1.58    $ 3 to 10 uA, charges the 11 pF on pg within a few us
+
+* ------------------------------------------------------------------------------
+* Curvature branches
+* ------------------------------------------------------------------------------
+* The tail current that holds gm flat bends down at both ends of the range,
+* while I_ref is nearly straight. Two branches sink from nbias currents that
+* grow toward the hot and the cold end. In each, a diode stack fed from I_ref
+* drives two stacked nfets in weak inversion, so only part of the threshold's
+* drift sets the slope. No branch feeds back into the core, so the start-up is
+* unchanged.
+
+* Hot: one moderately inverted diode against two weak-inversion devices
+xhf    hgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=2    l=10   ad=0.58   as=0.58   pd=4.58   ps=4.58    $ feed of about 80 nA
+xhd    hgate  hgate  vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ near 2 uA/sq, so its VGS drifts less than a threshold
+xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=32.6 l=4    ad=9.454  as=9.454  pd=65.78  ps=65.78   $ sets the strength, 0.4 % of the output at 27 C and 4.8 % at 125 C
+xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=32.6 l=4    ad=9.454  as=9.454  pd=65.78  ps=65.78   $ same as xhb
+
+* Cold: a pfet and an nfet diode against two nfets
+* The pfet's VSG drifts about twice as fast as an nfet VGS, so the loop
+* leaves the branch falling with temperature. The pfet's corner shift also
+* partly cancels that of the nfets.
+xcf    cgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=2    l=10   ad=0.58   as=0.58   pd=4.58   ps=4.58    $ feed of about 80 nA, leaves 0.3 V at ss, 1.62 V, -40 C
+xcp    cgate  cmid   cmid   cgate  sky130_fd_pr__pfet_01v8  w=150  l=1    ad=43.5   as=43.5   pd=300.58 ps=300.58  $ own well, under 1 nA/sq to keep the stack low
+xcn    cmid   cmid   vss    vss    sky130_fd_pr__nfet_01v8  w=150  l=1    ad=43.5   as=43.5   pd=300.58 ps=300.58  $ same density as xcp
+xcb    nbias  cgate  csrc   vss    sky130_fd_pr__nfet_01v8  w=0.42 l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ sets the strength, 1.4 % of the output at 27 C and 5.1 % at -40 C
+xcs    csrc   csrc   vss    vss    sky130_fd_pr__nfet_01v8  w=11.1 l=4    ad=3.219  as=3.219  pd=22.78  ps=22.78   $ wide, so xcb keeps 6 phi_t of VDS under nbias at -40 C
+
+* Branch wire loads
+cw_hgate hgate vss  3f
+cw_hsrc  hsrc  vss  5f
+cw_cgate cgate vss  60f   $ with the n-well of xcp
+cw_cmid  cmid  vss  10f
+cw_csrc  csrc  vss  3f
 
 * ------------------------------------------------------------------------------
 * Wire loads
