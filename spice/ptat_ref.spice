@@ -11,8 +11,8 @@
 * high_po raises TC_ref. lgpo must stay above zero because the kit model rejects
 * l = 0.
 
-.param lhpo = 31.67    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
-.param lgpo = 1115.9   $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
+.param lhpo = 31.45    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
+.param lgpo = 1108.1   $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
 
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 1:8
@@ -109,23 +109,24 @@ xinj   pg     su     vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=8    ad=0.1
 * grow toward the hot and the cold end. In each, a diode stack fed from I_ref
 * drives two stacked nfets in weak inversion, so only part of the threshold's
 * drift sets the slope. No branch feeds back into the core, so the start-up is
-* unchanged.
+* unchanged. Every W and L sits inside a model bin, off its edges, because an
+* nfet of 0.42/20 failed the power-up operating point at ss, -40 C.
 
 * Hot: one moderately inverted diode against two weak-inversion devices
-xhf    hgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=2    l=10   ad=0.58   as=0.58   pd=4.58   ps=4.58    $ feed of about 80 nA
-xhd    hgate  hgate  vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ near 2 uA/sq, so its VGS drifts less than a threshold
-xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=32.6 l=4    ad=9.454  as=9.454  pd=65.78  ps=65.78   $ sets the strength, 0.4 % of the output at 27 C and 4.8 % at 125 C
-xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=32.6 l=4    ad=9.454  as=9.454  pd=65.78  ps=65.78   $ same as xhb
+xhf    hgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ mirror's own bin, about 90 nA
+xhd    hgate  hgate  vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ near 2 uA/sq, so its VGS drifts less than a threshold
+xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=30.4 l=3    ad=8.816  as=8.816  pd=61.38  ps=61.38   $ sets the strength, 0.4 % of the output at 27 C and 5.6 % at 125 C
+xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=30.4 l=3    ad=8.816  as=8.816  pd=61.38  ps=61.38   $ same as xhb
 
 * Cold: a pfet and an nfet diode against two nfets
 * The pfet's VSG drifts about twice as fast as an nfet VGS, so the loop
 * leaves the branch falling with temperature. The pfet's corner shift also
-* partly cancels that of the nfets.
-xcf    cgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=2    l=10   ad=0.58   as=0.58   pd=4.58   ps=4.58    $ feed of about 80 nA, leaves 0.3 V at ss, 1.62 V, -40 C
-xcp    cgate  cmid   cmid   cgate  sky130_fd_pr__pfet_01v8  w=150  l=1    ad=43.5   as=43.5   pd=300.58 ps=300.58  $ own well, under 1 nA/sq to keep the stack low
-xcn    cmid   cmid   vss    vss    sky130_fd_pr__nfet_01v8  w=150  l=1    ad=43.5   as=43.5   pd=300.58 ps=300.58  $ same density as xcp
-xcb    nbias  cgate  csrc   vss    sky130_fd_pr__nfet_01v8  w=0.42 l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ sets the strength, 1.4 % of the output at 27 C and 5.1 % at -40 C
-xcs    csrc   csrc   vss    vss    sky130_fd_pr__nfet_01v8  w=11.1 l=4    ad=3.219  as=3.219  pd=22.78  ps=22.78   $ wide, so xcb keeps 6 phi_t of VDS under nbias at -40 C
+* partly cancels that of the nfets, but not at sf and fs.
+xcf    cgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ as xhf, leaves 0.23 V at ss, 1.62 V, -40 C
+xcp    cgate  cmid   cmid   cgate  sky130_fd_pr__pfet_01v8  w=100  l=1.5  ad=29     as=29     pd=200.58 ps=200.58  $ own well, about 1.4 nA/sq to keep the stack low
+xcn    cmid   cmid   vss    vss    sky130_fd_pr__nfet_01v8  w=100  l=1.5  ad=29     as=29     pd=200.58 ps=200.58  $ same density as xcp
+xcb    nbias  cgate  csrc   vss    sky130_fd_pr__nfet_01v8  w=0.5  l=14.3 ad=0.145  as=0.145  pd=1.58   ps=1.58    $ sets the strength, 1.8 % of the output at 27 C and 6.0 % at -40 C
+xcs    csrc   csrc   vss    vss    sky130_fd_pr__nfet_01v8  w=5.8  l=3    ad=1.682  as=1.682  pd=12.38  ps=12.38   $ wide, so xcb keeps about 5 phi_t of VDS under nbias at -40 C
 
 * Branch wire loads
 cw_hgate hgate vss  3f
