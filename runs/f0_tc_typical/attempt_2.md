@@ -24,7 +24,7 @@ The table gives TC_eff and the bow (f0 at −40 °C against f0 at 27 °C) at eac
 | ss, 1.62 V, −40 °C, res and cap low | 258.32 | 255.00..261.80 | 159.5 | +1.34 % | 163.0 | +1.74 % |
 | ff, 1.98 V, 125 °C, res and cap high | 154.37 | 152.74..156.25 | 138.2 | −1.06 % | 137.7 | −1.06 % |
 | sf, 1.8 V | 195.19 | 193.03..197.41 | 135.9 | −1.10 % | 204.8 | −2.17 % |
-| fs, 1.8 V | 199.59 | 198.74..203.15 | 134.0 | +1.78 % | 144.2 | +2.20 % |
+| fs, 1.8 V | 199.59 | 198.74..203.15 | 134.0 | +1.78 % | 144.2 | +2.18 % |
 | ss, 1.98 V, −40 °C | 199.13 | 198.03..200.42 | 73.0 | +0.65 % | not run | not run |
 
 The stretch row is met at tt with 40 ppm/°C to spare, and f0 at ff_hot peaks at 257.11 kHz. Under mismatch (30 samples at tt, `match`) TC_eff reads 76.0 ppm/°C mean with σ 21.9, 141.5 ppm/°C as |mean| + 3σ. The crossings are set by the passive corner, which moves the tail coefficient that holds f0 flat by about ±110 ppm/K while the branches do not follow it. At ss, 1.62 V, −40 °C with res and cap low, f0 reaches 261.80 kHz, 1.322 times f0 at tt.
