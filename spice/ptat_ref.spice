@@ -9,10 +9,11 @@
 * ------------------------------------------------------------------------------
 * Retune both lengths together to keep the output at 1.62 uA (tt, 27 C). More
 * high_po raises TC_ref. lgpo must stay above zero because the kit model rejects
-* l = 0.
+* l = 0. The mix leans on generic_po, whose res-low corner is the smaller one,
+* and the curvature branches bring the slope back.
 
-.param lhpo = 31.45    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
-.param lgpo = 1108.1   $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
+.param lhpo = 16.11    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
+.param lgpo = 1393.9   $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
 
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 1:8
@@ -115,8 +116,8 @@ xinj   pg     su     vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=8    ad=0.1
 * Hot: one moderately inverted diode against two weak-inversion devices
 xhf    hgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ mirror's own bin, about 90 nA
 xhd    hgate  hgate  vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ near 2 uA/sq, so its VGS drifts less than a threshold
-xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=30.4 l=3    ad=8.816  as=8.816  pd=61.38  ps=61.38   $ sets the strength, 0.4 % of the output at 27 C and 5.6 % at 125 C
-xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=30.4 l=3    ad=8.816  as=8.816  pd=61.38  ps=61.38   $ same as xhb
+xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=28.9 l=3    ad=8.381  as=8.381  pd=58.38  ps=58.38   $ sets the strength, 0.4 % of the output at 27 C and 5.3 % at 125 C
+xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=28.9 l=3    ad=8.381  as=8.381  pd=58.38  ps=58.38   $ same as xhb
 
 * Cold: a pfet and an nfet diode against two nfets
 * The pfet's VSG drifts about twice as fast as an nfet VGS, so the loop
@@ -125,8 +126,8 @@ xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=30.4 l=3    ad=8.8
 xcf    cgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ as xhf, leaves 0.23 V at ss, 1.62 V, -40 C
 xcp    cgate  cmid   cmid   cgate  sky130_fd_pr__pfet_01v8  w=100  l=1.5  ad=29     as=29     pd=200.58 ps=200.58  $ own well, about 1.4 nA/sq to keep the stack low
 xcn    cmid   cmid   vss    vss    sky130_fd_pr__nfet_01v8  w=100  l=1.5  ad=29     as=29     pd=200.58 ps=200.58  $ same density as xcp
-xcb    nbias  cgate  csrc   vss    sky130_fd_pr__nfet_01v8  w=0.5  l=14.3 ad=0.145  as=0.145  pd=1.58   ps=1.58    $ sets the strength, 1.8 % of the output at 27 C and 6.0 % at -40 C
-xcs    csrc   csrc   vss    vss    sky130_fd_pr__nfet_01v8  w=5.8  l=3    ad=1.682  as=1.682  pd=12.38  ps=12.38   $ wide, so xcb keeps about 5 phi_t of VDS under nbias at -40 C
+xcb    nbias  cgate  csrc   vss    sky130_fd_pr__nfet_01v8  w=0.5  l=12   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ sets the strength, 2.2 % of the output at 27 C and 7.2 % at -40 C
+xcs    csrc   csrc   vss    vss    sky130_fd_pr__nfet_01v8  w=6.9  l=3    ad=2.001  as=2.001  pd=14.58  ps=14.58   $ wide, so xcb keeps about 5 phi_t of VDS under nbias at -40 C
 
 * Branch wire loads
 cw_hgate hgate vss  3f
