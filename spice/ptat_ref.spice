@@ -116,8 +116,8 @@ xinj   pg     su     vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=8    ad=0.1
 * Hot: one moderately inverted diode against two weak-inversion devices
 xhf    hgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ mirror's own bin, about 90 nA
 xhd    hgate  hgate  vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ near 3 uA/sq, so its VGS drifts less than a threshold
-xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=10.1 l=3    ad=2.929  as=2.929  pd=20.78  ps=20.78   $ sets the strength, 0.14 % of the output at 27 C and 1.7 % at 125 C
-xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=10.1 l=3    ad=2.929  as=2.929  pd=20.78  ps=20.78   $ same as xhb
+xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=28.9 l=3    ad=8.381  as=8.381  pd=58.38  ps=58.38   $ sets the strength, 0.4 % of the output at 27 C and 5.3 % at 125 C
+xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=28.9 l=3    ad=8.381  as=8.381  pd=58.38  ps=58.38   $ same as xhb
 
 * Cold: a pfet and an nfet diode against two nfets
 * The pfet's VSG drifts about twice as fast as an nfet VGS, so the loop
