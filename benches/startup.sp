@@ -21,7 +21,7 @@ cload   vout    0  2p
 .include benches/tail_sense.inc
 
 * running state, a guess for the op that follows the transient
-.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd-0.93}
+.nodeset v(xdut.nbias)=0.9 v(xdut.pbias)={vdd-0.93}
 .nodeset v(xdut.xref.pg)={vdd-1.08} v(xdut.xref.pc)={vdd-1.19}
 .nodeset v(xdut.xref.n1)=0.55 v(xdut.xref.ns)=0.07
 

@@ -1,7 +1,7 @@
 * ==============================================================================
 * tail_sense.inc  tail currents of the three transconductors, read by replica
 * ==============================================================================
-* Each sense device is one tail unit of ota (29.4/2.1) with its gate on pbias and
+* Each sense device is one tail unit of ota (42/3) with its gate on pbias and
 * its drain held at that transconductor's cs by a follower, so it carries 1/7 of
 * the tail. Devices inside a drawn ota are renumbered on extraction, while the
 * nets pbias and cs keep their names. The gate adds about 4 % to pbias.
@@ -11,9 +11,9 @@
 * point to point under trapezoidal integration. The sense sources hang on a
 * follower of vdd, so i(vdd) stays the IP's own.
 
-xsense1  dsense1  xdut.pbias  vsense  vsense  sky130_fd_pr__pfet_01v8 w=29.4 l=2.1 ad=8.526 as=8.526 pd=59.38 ps=59.38
-xsense2  dsense2  xdut.pbias  vsense  vsense  sky130_fd_pr__pfet_01v8 w=29.4 l=2.1 ad=8.526 as=8.526 pd=59.38 ps=59.38
-xsense3  dsense3  xdut.pbias  vsense  vsense  sky130_fd_pr__pfet_01v8 w=29.4 l=2.1 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xsense1  dsense1  xdut.pbias  vsense  vsense  sky130_fd_pr__pfet_01v8 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xsense2  dsense2  xdut.pbias  vsense  vsense  sky130_fd_pr__pfet_01v8 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xsense3  dsense3  xdut.pbias  vsense  vsense  sky130_fd_pr__pfet_01v8 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
 esupply  vsense   0  vdd  0  1
 esense1  dsense1  0  xdut.xgm1.cs  0  1
 esense2  dsense2  0  xdut.xgm2.cs  0  1

@@ -476,9 +476,9 @@ class Unit:
     length: float
 
 
-TAIL_UNIT    = Unit(width=29.4, length=2.1)
+TAIL_UNIT    = Unit(width=42.0, length=3.0)
 PAIR_FINGER  = Unit(width=8.2, length=1.06)
-LOAD_FINGER  = Unit(width=4.0, length=6.0)
+LOAD_FINGER  = Unit(width=4.0, length=8.0)
 
 
 def unit_row(canvas, unit, x, y, islands, kind, head_side, tie_side="top"):

@@ -9,7 +9,7 @@ from kit import (
     PORT_SQUARE, RING_CLEARANCE, SPINE, TAIL_UNIT, TAP, TRACK, WELL_GAP
 )
 
-TAIL_UNITS    = 7
+TAIL_GROUPS   = (4, 3)  # units in each tail well
 PAIR_FINGERS  = 4       # a side, half of them in each row
 ROW_GAP       = 1600    # between the two pair rows, over the shared inn bus
 
@@ -48,10 +48,18 @@ def draw_ota():
     row_y = well_y + well_edge + HEAD + TRACK
 
     # tail row, heads down on the pbias bus and dummies tied to vdd
+    # The row is split into two wells, because one well of seven 42 um units
+    # leaves the middle of the row more than 15 um from its n-tap ring (LU.3).
+    tails, tail_rings = [], []
     tail_x = TAP + GUARD_MARGIN + well_edge
-    tail = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands(TAIL_UNITS, "cs"), "pmos",
-                    "bottom")
-    tail_ring = ring_around(canvas, tail.outline(), "n")
+    for units in TAIL_GROUPS:
+        row = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands(units, "cs"), "pmos",
+                       "bottom")
+        ring = ring_around(canvas, row.outline(), "n")
+        tails.append(row)
+        tail_rings.append(ring)
+        tail_x = ring.x1 + NWELL_OVER_TAP + WELL_GAP + well_edge
+    tail, tail_ring = tails[0], tail_rings[-1]
 
     # input pair, ABBA over BAAB with cs dummies on islands of their own
     pair_x = tail_ring.x1 + NWELL_OVER_TAP + WELL_GAP + well_edge
@@ -78,15 +86,18 @@ def draw_ota():
 
     # tail wiring
     tail_vdd_y = tail.y0 + snap(2 * (tail.y1 - tail.y0) / 3)
-    tail_cs_y = tail.y0 + snap((tail.y1 - tail.y0) / 3)
+    # The tail's cs track runs on at the height of the lower pair row's cs
+    # track, so that the riser lands on one met2 line there.
+    tail_cs_y = row_y + snap(pair_height / 2)
     cs_x = tail_ring.x1 + NWELL_OVER_TAP + WELL_GAP // 2
     label_x = guard.x0 + TAP + 300
-    strip_track(canvas, [tail], "vdd", tail_vdd_y, label_x, tail_ring.right() + PAD_SIZE["met2"] / 2)
-    via_stack(canvas, tail_ring.left(), tail_vdd_y, "li", "met2")
-    via_stack(canvas, tail_ring.right(), tail_vdd_y, "li", "met2")
-    strip_track(canvas, [tail], "cs", tail_cs_y, tail.x0, cs_x + SPINE)
+    strip_track(canvas, tails, "vdd", tail_vdd_y, label_x, tail_ring.right() + PAD_SIZE["met2"] / 2)
+    for ring in tail_rings:
+        via_stack(canvas, ring.left(), tail_vdd_y, "li", "met2")
+        via_stack(canvas, ring.right(), tail_vdd_y, "li", "met2")
+    strip_track(canvas, tails, "cs", tail_cs_y, tail.x0, cs_x + SPINE)
     pbias_y0, pbias_y1 = tail.bus_span("bottom")
-    gate_bus(canvas, [tail], "pbias", pbias_y0, pbias_y1, label_x, tail.x1)
+    gate_bus(canvas, tails, "pbias", pbias_y0, pbias_y1, label_x, tails[-1].x1)
 
     # pair wiring, the cs track passing over the ring without a contact
     near, middle, far = (snap(pair_height * share) for share in (0.2, 0.5, 0.8))
@@ -125,7 +136,7 @@ def draw_ota():
     # risers
     mir_x = lower.x0 + snap((lower.x1 - lower.x0) / 4)
     out_x = lower.x1 - snap((lower.x1 - lower.x0) / 4)
-    riser(canvas, cs_x, [tail_cs_y, track_y[("lower", "cs")], track_y[("upper", "cs")]])
+    riser(canvas, cs_x, [track_y[("lower", "cs")], track_y[("upper", "cs")]])
     riser(canvas, mir_x, [track_y[("load", "mir")], (mir_bus[0] + mir_bus[1]) / 2,
                           track_y[("lower", "mir")], track_y[("upper", "mir")]])
     riser(canvas, out_x, [track_y[("load", "out")], track_y[("lower", "out")],
@@ -146,5 +157,5 @@ def draw_ota():
 
     # The testbenches probe cs. The label keeps its name in the extraction
     # even when the match fails, as under a layout fault.
-    net_label(canvas, "cs", "met3", cs_x, (tail_cs_y + track_y[("lower", "cs")]) / 2)
+    net_label(canvas, "cs", "met3", cs_x, (track_y[("lower", "cs")] + track_y[("upper", "cs")]) / 2)
     return canvas

@@ -7,17 +7,17 @@
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-* Seven units of 29.4/2.1 (432 um2, about 21 nA/sq): weak inversion keeps the
-* tail saturated down to about 0.1 V. With gm2 and gm3 both on vin, Q follows
-* their mismatch twice as hard, so the area was doubled at the same W/L to hold
-* Q sigma under 2.5 %. The bias mirror holds five units.
-xtail1   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
-xtail2   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
-xtail3   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
-xtail4   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
-xtail5   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
-xtail6   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
-xtail7   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=29.4  l=2.1  ad=8.526   as=8.526   pd=59.38   ps=59.38
+* Seven units of 42/3 (882 um2, about 21 nA/sq): weak inversion keeps the
+* tail saturated down to about 0.1 V. The unit has twice the area of the
+* third revision's 29.4/2.1 at the same W/L, which cuts the tails' share of
+* f0's spread by about 1.4. The bias mirror holds five units.
+xtail1   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58
+xtail2   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58
+xtail3   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58
+xtail4   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58
+xtail5   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58
+xtail6   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58
+xtail7   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -41,9 +41,11 @@ xpb4     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2
 * ------------------------------------------------------------------------------
 * Load mirror
 * ------------------------------------------------------------------------------
-* 4/6 in moderate inversion: VDSAT stays under 0.16 V against the 0.4 V output,
-* and 24 um2 keeps the load's share of the offset about equal to the pair's.
-xna      mir    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=6    ad=1.16    as=1.16    pd=8.58    ps=8.58
-xnb      out    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=6    ad=1.16    as=1.16    pd=8.58    ps=8.58
+* 4/8 in moderate inversion: VDSAT stays under 0.16 V against the 0.3 V low
+* end of the output. The load's ratio error moves gm by half its value, so
+* its area is set by f0's spread. Longer or narrower loads lag more at f0,
+* which raises Q, or read a low output as a drop of gm.
+xna      mir    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=8    ad=1.16    as=1.16    pd=8.58    ps=8.58
+xnb      out    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=8    ad=1.16    as=1.16    pd=8.58    ps=8.58
 
 .ends ota

@@ -17,15 +17,15 @@
 * Weak-inversion pair, 1:8
 * ------------------------------------------------------------------------------
 
-xn1    d1     n1     vss    vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58   $ 100 um2 for a 0.36 mV pair offset, L = 4 against DIBL
-xn2a   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58   $ K units, same as xn1
-xn2b   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2c   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2d   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2e   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2f   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2g   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
-xn2h   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=25   l=4    ad=7.25   as=7.25   pd=50.58  ps=50.58
+xn1    d1     n1     vss    vss    sky130_fd_pr__nfet_01v8  w=35   l=5.6  ad=10.15  as=10.15  pd=70.58  ps=70.58   $ 196 um2, 0.24 mV of offset; W/L kept, so n1 and the start-up sense stay put
+xn2a   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=35   l=5.6  ad=10.15  as=10.15  pd=70.58  ps=70.58   $ K units, same as xn1
+xn2b   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=35   l=5.6  ad=10.15  as=10.15  pd=70.58  ps=70.58
+xn2c   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=35   l=5.6  ad=10.15  as=10.15  pd=70.58  ps=70.58
+xn2d   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=35   l=5.6  ad=10.15  as=10.15  pd=70.58  ps=70.58
+xn2e   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=35   l=5.6  ad=10.15  as=10.15  pd=70.58  ps=70.58
+xn2f   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=35   l=5.6  ad=10.15  as=10.15  pd=70.58  ps=70.58
+xn2g   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=35   l=5.6  ad=10.15  as=10.15  pd=70.58  ps=70.58
+xn2h   d2     n1     ns     vss    sky130_fd_pr__nfet_01v8  w=35   l=5.6  ad=10.15  as=10.15  pd=70.58  ps=70.58
 
 * ------------------------------------------------------------------------------
 * Pair cascodes
@@ -77,8 +77,13 @@ xrc    pg     pc     vss    sky130_fd_pr__res_high_po     w=0.69  l=150    $ 71 
 * ------------------------------------------------------------------------------
 * Output diode
 * ------------------------------------------------------------------------------
+* Two long devices in series, 4/40 in all, mirrored one to one by the sink of
+* bias_mirror. Strong inversion (gm/ID about 7.5 /V) and 160 um2 cut the
+* pair's share of f0's spread about sixfold, at about 0.3 V more on nbias.
+* Startup and mirror benches probe xnb, so keep that name on the top device.
 
-xnb    nbias  nbias  vss    vss    sky130_fd_pr__nfet_01v8  w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58   $ fixed interface to bias_mirror
+xnb    nbias  nbias  nbm    vss    sky130_fd_pr__nfet_01v8  w=4    l=20   ad=1.16   as=1.16   pd=8.58   ps=8.58    $ copied by xsink and xsinks
+xnbs   nbm    nbias  vss    vss    sky130_fd_pr__nfet_01v8  w=4    l=20   ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -116,6 +121,7 @@ cw_nc    nc    vss  5f
 cw_d1    d1    vss  5f
 cw_d2    d2    vss  10f
 cw_su    su    vss  3f
+cw_nbm   nbm   vss  2f
 cw_pu1   pu1   vss  1f
 cw_pu2   pu2   vss  1f
 cw_pu3   pu3   vss  1f
