@@ -9,8 +9,8 @@ from kit import (
     SPINE, TAIL_UNIT, TAP, TRACK, WELL_GAP
 )
 
-REPLICA_UNITS   = 5
-REPLICA_FINGERS = 6
+REPLICA_GROUPS  = (5, 5)   # replica units in each well
+REPLICA_FINGERS = 12
 
 SINK_FINGER     = Unit(width=4.0, length=20.0)
 CASCODE_FINGER  = Unit(width=8.0, length=1.5)
@@ -25,10 +25,10 @@ def draw_bias_mirror():
     well_edge = RING_CLEARANCE + TAP + NWELL_OVER_TAP
     half_pad = PAD_SIZE["met2"] / 2
 
-    # Cascode on the left, the sink stack beside it as two rows, one device
-    # each, so that the 40 um of gate length folds into half the width. The
-    # upper sink device lines up with the cascode's top, so one nbias bus
-    # serves both heads.
+    # Cascode on the left, the two sink stacks beside it as two rows, the
+    # upper devices over the lower ones, so that 40 um of gate length folds
+    # into half the width. The upper row lines up with the cascode's top, so
+    # one nbias bus serves both heads.
     sink_height = nm(SINK_FINGER.width)
     lower_y = TAP + GUARD_MARGIN + HEAD + TRACK
     upper_y = lower_y + sink_height + STACK_GAP
@@ -38,20 +38,26 @@ def draw_bias_mirror():
     cascode = unit_row(canvas, CASCODE_FINGER, TAP + GUARD_MARGIN, band_y, cascode_islands,
                        "nmos", "top")
     sink_x = cascode.x1 + BAND_GAP
-    sink_upper = unit_row(canvas, SINK_FINGER, sink_x, upper_y, [["sm", "nbias", "sx"]],
+    sink_upper = unit_row(canvas, SINK_FINGER, sink_x, upper_y, [["sx", "nbias", "sm", "nbias", "sx"]],
                           "nmos", "top")
-    sink_lower = unit_row(canvas, SINK_FINGER, sink_x, lower_y, [["sm", "nbias", "vss"]],
+    sink_lower = unit_row(canvas, SINK_FINGER, sink_x, lower_y, [["vss", "nbias", "sm", "nbias", "vss"]],
                           "nmos", "bottom")
 
     # wells start above the nbias bus
     well_y = cascode.y1 + HEAD + TRACK + 1500
     row_y = well_y + well_edge + HEAD + TRACK
 
-    # tail replica, drawn as the ota tail
+    # tail replica, drawn as the ota tail in two wells for LU.3
+    tails, tail_rings = [], []
     tail_x = TAP + GUARD_MARGIN + well_edge
-    tail = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands(REPLICA_UNITS, "csr"),
-                    "pmos", "bottom")
-    tail_ring = ring_around(canvas, tail.outline(), "n")
+    for units in REPLICA_GROUPS:
+        row = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands(units, "csr"), "pmos",
+                       "bottom")
+        ring = ring_around(canvas, row.outline(), "n")
+        tails.append(row)
+        tail_rings.append(ring)
+        tail_x = ring.x1 + NWELL_OVER_TAP + WELL_GAP + well_edge
+    tail, tail_ring = tails[0], tail_rings[-1]
 
     # replica pair in a well of its own, dummies as in the ota pair
     gap_x = tail_ring.x1 + NWELL_OVER_TAP
@@ -82,8 +88,10 @@ def draw_bias_mirror():
     via_stack(canvas, guard.left(), band["vss"], "li", "met2")
     via_stack(canvas, guard.right(), band["vss"], "li", "met2")
     strip_track(canvas, bottom_rows, "sx", band["sx"], cascode.x0, sink_upper.strips[-1].x + 200)
+    middle = len(sink_upper.strips) // 2
     strip_track(canvas, bottom_rows, "pbias", band["pbias"], cascode.x0, pbias_x + SPINE / 2)
-    reach_column(canvas, sink_lower.strips[0], sink_lower.strips[0].y0, sink_upper.strips[0].y1)
+    reach_column(canvas, sink_lower.strips[middle], sink_lower.strips[middle].y0,
+                 sink_upper.strips[middle].y1)
     nbias_bus = cascode.bus_span("top")
     gate_bus(canvas, [cascode, sink_upper], "nbias", *nbias_bus, label_x, nbias_x + SPINE / 2)
     lower_bus = sink_lower.bus_span("bottom")
@@ -93,12 +101,13 @@ def draw_bias_mirror():
     # tail wiring
     tail_vdd_y = tail.y0 + snap(2 * (tail.y1 - tail.y0) / 3)
     tail_csr_y = tail.y0 + snap((tail.y1 - tail.y0) / 3)
-    strip_track(canvas, [tail], "vdd", tail_vdd_y, label_x, tail_ring.right() + half_pad)
-    via_stack(canvas, tail_ring.left(), tail_vdd_y, "li", "met2")
-    via_stack(canvas, tail_ring.right(), tail_vdd_y, "li", "met2")
-    strip_track(canvas, [tail], "csr", tail_csr_y, tail.x0, csr_x + SPINE / 2)
+    strip_track(canvas, tails, "vdd", tail_vdd_y, label_x, tail_ring.right() + half_pad)
+    for ring in tail_rings:
+        via_stack(canvas, ring.left(), tail_vdd_y, "li", "met2")
+        via_stack(canvas, ring.right(), tail_vdd_y, "li", "met2")
+    strip_track(canvas, tails, "csr", tail_csr_y, tail.x0, csr_x + SPINE / 2)
     tail_bus = tail.bus_span("bottom")
-    gate_bus(canvas, [tail], "pbias", *tail_bus, label_x, pbias_x + SPINE / 2)
+    gate_bus(canvas, tails, "pbias", *tail_bus, label_x, pbias_x + SPINE / 2)
 
     # pair wiring
     pair_height = pair.y1 - pair.y0

@@ -478,7 +478,7 @@ class Unit:
 
 TAIL_UNIT    = Unit(width=42.0, length=3.0)
 PAIR_FINGER  = Unit(width=8.2, length=1.06)
-LOAD_FINGER  = Unit(width=4.0, length=8.0)
+LOAD_FINGER  = Unit(width=6.0, length=9.0)
 
 
 def unit_row(canvas, unit, x, y, islands, kind, head_side, tie_side="top"):

@@ -41,11 +41,12 @@ xpb4     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2
 * ------------------------------------------------------------------------------
 * Load mirror
 * ------------------------------------------------------------------------------
-* 4/8 in moderate inversion: VDSAT stays under 0.16 V against the 0.3 V low
+* 6/9 in moderate inversion: VDSAT stays under 0.16 V against the 0.3 V low
 * end of the output. The load's ratio error moves gm by half its value, so
-* its area is set by f0's spread. Longer or narrower loads lag more at f0,
-* which raises Q, or read a low output as a drop of gm.
-xna      mir    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=8    ad=1.16    as=1.16    pd=8.58    ps=8.58
-xnb      out    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=8    ad=1.16    as=1.16    pd=8.58    ps=8.58
+* its area is set by f0's spread. Its gate capacitance lags gm at f0 and
+* raises Q by about 0.01 over 4/6. Larger loads push Q at tt past 0.74, and
+* narrower ones read a low output as a drop of gm.
+xna      mir    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=6     l=9    ad=1.74    as=1.74    pd=12.58   ps=12.58
+xnb      out    mir    vss    vss    sky130_fd_pr__nfet_01v8 w=6     l=9    ad=1.74    as=1.74    pd=12.58   ps=12.58
 
 .ends ota

@@ -77,12 +77,12 @@ xrc    pg     pc     vss    sky130_fd_pr__res_high_po     w=0.69  l=150    $ 71 
 * ------------------------------------------------------------------------------
 * Output diode
 * ------------------------------------------------------------------------------
-* Two long devices in series, 4/40 in all, mirrored one to one by the sink of
+* Two long devices in series, 4/40 in all, copied twice by the sink of
 * bias_mirror. Strong inversion (gm/ID about 7.5 /V) and 160 um2 cut the
 * pair's share of f0's spread about sixfold, at about 0.3 V more on nbias.
 * Startup and mirror benches probe xnb, so keep that name on the top device.
 
-xnb    nbias  nbias  nbm    vss    sky130_fd_pr__nfet_01v8  w=4    l=20   ad=1.16   as=1.16   pd=8.58   ps=8.58    $ copied by xsink and xsinks
+xnb    nbias  nbias  nbm    vss    sky130_fd_pr__nfet_01v8  w=4    l=20   ad=1.16   as=1.16   pd=8.58   ps=8.58    $ top of the stack
 xnbs   nbm    nbias  vss    vss    sky130_fd_pr__nfet_01v8  w=4    l=20   ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------

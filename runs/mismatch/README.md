@@ -49,3 +49,84 @@ and the typical corner comes from the sign-off run of the same day.
 
 The smaller pair raised the offset from about 4.9 to 6.3 mV, inside the 10 mV budget and the specification's 15 mV. With the input pole in, Q's spread fell to about half of the runs above. The TC_eff spread at ss_cold, the yield risk of section 2, now stays 124 ppm/C under 400. The tt row's sigma and mean are not printed by the sign-off run's table and were not taken here.
 
+
+## 4. f0 under mismatch in the fourth revision
+
+The `match` bench prints f0 at 27 C of each sample as `f0_nom_khz`, which the project row `f0_sigma` holds to a sigma/mean of at most 0.7 % over the 30 seeds at tt. On the extracted core of the third revision the 30 seeds gave 193.73 kHz mean and 1.494 % (`signoff sim signoff/hopsack_biquad.toml match --corner tt --samples 30 -j 2 --out /tmp/bias/m0`, 2026-12-23).
+
+### 4.1 Method of the ranking
+
+The ranking was run on 2026-12-23. The kit draws mismatch as a threshold shift of every MOS instance (a body shift for the poly resistors and a capacitance shift for the MIM units), each scaled by 1/sqrt(W·L·mult), where `mult` is a parameter of the kit's own subcircuit and enters nothing else. Each term was isolated by setting `mult=1e12` on every kit device outside one group and running the same 30 seeds. The random draw is still made for the quenched devices, so every other device keeps its own draw of the full run. The sum of the groups' deviations from nominal reproduced the full run sample by sample to 0.07 kHz (extracted core) and 0.02 kHz (schematic), so the terms add linearly and their squares add up to the measured variance apart from the cross terms of a 30-sample draw.
+
+On the schematic each group is a copy of the project with `mult=1e12` appended to the instance lines outside the group, run with `signoff sim signoff/hopsack_biquad.toml match --corner tt --samples 30 -j 2 --schematic`. On the extracted core, where the devices are renumbered, the sample folders of a `signoff sim ... match --corner tt --samples 30` run were copied, the same parameter was appended to the device lines of `cells.spice` by block and by net (the gate net names the group), and each `run.sp` was run again with `ngspice -b` under the same start-up file as the sign-off command. The copies and scripts were kept outside the project.
+
+### 4.2 Ranking of the third revision
+
+The table gives each group's share of f0's sigma/mean at tt, 27 C, on the sign-off seeds.
+
+| Group | Devices | Schematic (%) | Extracted core (%) |
+|---|---|---|---|
+| reference PMOS mirror | xp3, xp4, xp5 (4 x 20/10 each) and their cascodes | 0.535 | 0.535 |
+| reference output diode | xnb, 8/4 | 0.723 | 0.723 |
+| sink | xsink 8/4 and its cascode | 0.782 | 0.901 |
+| tail replica | five units of 29.4/2.1 | 0.418 | 0.436 |
+| tails | seven units of 29.4/2.1 in each OTA | 0.415 | 0.355 |
+| load mirror | xna and xnb of each OTA, 4/6 | 0.347 with the pair | 0.401 |
+| reference pair | xn1, xn2a to xn2h (25/4) and the pair cascodes | 0.385 | 0.384 |
+| reference resistors | xrh, xrg, xrn, xrc | 0.186 | 0.187 |
+| input pair | xpa, xpb of each OTA | (with the load) | 0.027 |
+| rest of bias_mirror | replica pair, cascode bias | 0.044 | 0.047 |
+| all else | well_bias, input pole, MIM units, start-up | 0.058 | 0.046 |
+| all devices | | 1.696 | 1.494 |
+
+The reference's draws come first in the netlist, so they are the same on the schematic and on the extracted core. The diode and sink pair was the largest term, as expected. Two terms that the hand budget left out came next: the reference's PMOS output copy (xp5 against xp4, moderate inversion at about 190 nA/sq) and the OTAs' load mirrors, whose ratio error moves each OTA's gm by half its value. The PMOS mirror alone takes 0.535 % of the 0.7 %.
+
+### 4.3 Sizing attempts
+
+Three sizings were carried to the 30 seeds at tt on the extracted core (`ota` and `bias_mirror` from their redrawn layouts, the rest schematic), each with `signoff sim signoff/hopsack_biquad.toml match --corner tt --samples 30 -j 2 --out DIR` on 2026-12-23 and 2026-12-24.
+
+| Attempt | Change | f0 mean (kHz) | f0 sigma/mean (%) | RSS of the group terms (%) |
+|---|---|---|---|---|
+| third revision | | 193.73 | 1.494 | 1.511 |
+| 1 | output diode and sink as 4/20 over 4/20 (strong inversion, gm/ID 7.5 against 18.5 /V); sink cascode gate on nbias, cascode-bias branch removed; tail and replica unit 42/3 (twice the area, same W/L); load 4/8; reference pair units 35/5.6 (twice the area, same W/L) | 195.02 | 0.924 | 0.854 |
+| 2 | as 1, with ten replica units fed by two sink stacks (twice I_ref), and load 6/9 | 193.66 | 0.695 | 0.801 |
+| 2, as kept | as 2, with the replica pair device at twelve fingers so that csr tracks cs again | 193.58 | 0.908 | 0.775 |
+
+Attempt 2 read 0.695 % only because the cross terms of that draw were negative. Its replica pair carried twice its former current with six fingers and held csr 22 to 47 mV above cs (`mirror` bench, `replica_mv`). Twelve fingers brought that back to -4 to +0.4 mV, and the six added instances move every later draw of the netlist, so the same seeds read 0.908 %. The RSS of the group terms, 0.775 %, is the better figure of the design.
+
+The table gives the group terms of the kept design on the extracted core.
+
+| Group | Third revision (%) | Kept (%) |
+|---|---|---|
+| reference PMOS mirror | 0.535 | 0.531 |
+| reference output diode | 0.723 | 0.105 |
+| sink | 0.901 | 0.079 |
+| tail replica | 0.436 | 0.249 |
+| tails | 0.355 | 0.208 |
+| load mirror | 0.401 | 0.287 |
+| reference pair | 0.384 | 0.271 |
+| reference resistors | 0.187 | 0.185 |
+| all else | 0.084 | 0.071 |
+
+### 4.4 What is left
+
+The row is missed. The reference's PMOS mirror, the reference resistors and the small terms give 0.57 % together, so the rest may add only about 0.40 % in quadrature, against 0.58 % today. A scratch copy with the reference's PMOS mirror units at 40/20 (four times the area at the same W/L) gave 0.264 % for that term on the same seeds (schematic), which would put the RSS of the kept design near 0.62 %. The mirror section of the reference was not changed here.
+
+### 4.5 Kept design at the three corners
+
+The kept design was run on the extracted core with
+
+```
+signoff sim signoff/hopsack_biquad.toml match --corner tt --samples 30 -j 2 --out /tmp/bias/a2y_m
+signoff sim signoff/hopsack_biquad.toml match --corner ss_cold,ff_hot --samples 30 -j 2 --out /tmp/bias/f_mx
+```
+
+on 2026-12-24. The table gives the figures of the 30 samples at each corner.
+
+| Corner | f0 mean (kHz) | f0 sigma/mean (%) | Offset \|mean\| + 3 sigma (mV) | Q sigma/mean (%) | TC_eff mean (ppm/C) | TC_eff \|mean\| + 3 sigma (ppm/C) |
+|---|---|---|---|---|---|---|
+| tt | 193.58 | 0.908 | 6.32 | 0.80 | 248.0 | 299.7 |
+| ss_cold | 152.30 | 0.942 | 6.52 | 0.86 | 215.2 | 269.2 |
+| ff_hot | 250.29 | 0.880 | 6.06 | 0.75 | 281.1 | 338.2 |
+
+The highest f0 of any sample at ff_hot is 268.47 kHz (-40 C), against 267.35 kHz in the third revision. TC_eff rose at every corner, because the new sink mirrors nbias one to one flat over temperature (1.361 to 1.366 from -40 to 125 C), while the old 8/4 sink's ratio rose 2.8 % over the range, which the reference's resistor mix had been tuned against.
