@@ -38,10 +38,10 @@ def draw_bias_mirror():
     cascode = unit_row(canvas, CASCODE_FINGER, TAP + GUARD_MARGIN, band_y, cascode_islands,
                        "nmos", "top")
     sink_x = cascode.x1 + BAND_GAP
-    sink_upper = unit_row(canvas, SINK_FINGER, sink_x, upper_y, [["sx", "nbias", "sm", "nbias", "sx"]],
-                          "nmos", "top")
-    sink_lower = unit_row(canvas, SINK_FINGER, sink_x, lower_y, [["vss", "nbias", "sm", "nbias", "vss"]],
-                          "nmos", "bottom")
+    sink_upper = unit_row(canvas, SINK_FINGER, sink_x, upper_y,
+                          [["sx", "nbias", "sm", "nbias", "sx"]], "nmos", "top")
+    sink_lower = unit_row(canvas, SINK_FINGER, sink_x, lower_y,
+                          [["vss", "nbias", "sm", "nbias", "vss"]], "nmos", "bottom")
 
     # wells start above the nbias bus
     well_y = cascode.y1 + HEAD + TRACK + 1500
