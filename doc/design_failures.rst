@@ -275,3 +275,93 @@ f0 then moved with vdd by 2.06 %/V on the extracted core against the 2 %/V of
 the f0_line row (0.35 %/V with the gate on vcm, schematic). The gate went back
 to vcm, and the wider well clamp of note 21 recovers the tail hold.
 
+
+24. Input pole tied to the pair gates
+=====================================
+
+The driver's source resistance adds to the input pole's resistor, so f0 moved
+-0.5 %/kohm of source with the 52 kohm pole. A first cut of 205 kohm on one
+1.25 pF unit cut that to -0.1 %/kohm, but the pair and clamp gates on vinf
+then set a large part of the pole. vout's coupling through gm1's and gm3's
+gates raised Q at tt from 0.717 to 0.741, the gates' capacitance grew with
+temperature and drooped f0 at 125 C by 2 % at tt, and the hot wells'
+recovery after start-up reached vinf through the clamp gates and moved f0 by
+1.3 % at ff_hot 30 us after the ramp (schematic core with ota and bias_mirror
+extracted). The pole was settled at about 76 kohm on three units, where the
+source term is about -0.3 %/kohm, and C1 holds one unit more for the
+coupling's rise of Q.
+
+25. Input pole off a single RC in the model
+===========================================
+
+The model bench measured the pole as one time constant from vinf's phase at
+f0 and refused a magnitude more than 2 % off. With 205 kohm the magnitude was
+4.4 % off at -40 C, because the pair gates couple vinf to vout (about 0.17 pF)
+and to n1 (about 0.08 pF). The model now carries both couplings as capacitors
+in a capacitance matrix of vinf, n1 and vout, and the bench reads them, the
+pole's resistor and its capacitance from the vinf row of the filter's nodal
+admittance at f0.
+
+26. Replica gates on the input pole
+===================================
+
+The sixteen clamp replicas of the well pre-charge first had their gates on
+vinf at all times. Their 640 um2 of gate loaded the input pole and moved f0
+at tt from 194.36 to 192.48 kHz (extracted core). A switch now connects them
+to vinf only during the pre-charge and opens first at release.
+
+27. Stacked source on pbias at start-up
+=======================================
+
+A stack of four 1/20 pfets on pbias fed the clamp replica with 12 to 40 pA at
+16 to 22 us instead of its 1.2 nA, because pbias's step of 0.7 V at start-up
+coupled the stack's inner nodes down to about -1.2 V, and nanoamps take tens
+of microseconds to recover them. One 1/20 pfet now feeds all sixteen replica
+fingers. The sink and bleed stacks of well_bias start late for the same
+likely reason, which was not checked.
+
+28. Wells released while the filter settles
+===========================================
+
+A pre-charge driver that could only pull up left the wells at 153 to 169 mV
+of forward bias at tt instead of 233 mV, because wells released while the
+filter settled followed their pairs' common source upward through
+capacitance. A push-pull follower now holds them until release, 3 to 10 us
+after the bias is up. When hot it holds them below their junction level, and
+they recover with a time constant of about 10 us, which costs about +0.3 % of
+f0 at 30 us at ff_hot.
+
+29. Release too close to the step
+=================================
+
+With the release 2.5 us before the settle bench's step at tt, f0 read 0.64 %
+low although the wells were within 5 mV, because the release kick on vout was
+still decaying at the step. A timer capacitor of half the size brings the
+release at least 4 us before the step at every corner and crossing.
+
+30. Model bin edges in the curvature branches
+=============================================
+
+An nfet of 0.42/20 as the hot branch's diode made the reference bench's
+power-up operating point fail at ss_cold, with both gmin and source stepping
+failing. Both 0.42 um and 20 um are bin edges of the kit's model. Every device
+of the branches now sits inside a bin, away from its edges.
+
+31. Cold branch following the pfet against the nfet
+===================================================
+
+The first cold branch (a pfet and an nfet diode fed from a 2/10 pfet) scaled
+by 2.09 at sf and 0.38 at fs, so TC_eff at sf reached 204.8 ppm/C with the
+cold end overcorrected by 2.2 %. A 0.5/10 feed also failed to track the
+reference current over temperature. Feeds of 7.5/19 in the mirror's own bin
+and a denser stack brought sf to 136 ppm/C. The kept design trades part of
+that back (174 ppm/C at sf) for a lower f0 ceiling at ff_hot.
+
+32. Passive corner moving the slope that holds gm flat
+======================================================
+
+With the resistors 13 % low the pairs need about 135 ppm/K more tail slope to
+hold gm flat than at the typical corner, and the MOS corners barely move that
+need. Neither the resistor mix nor the curvature branches follow the passive
+corner, so the corners and crossings where resistors and transistors part
+read 150 to 174 ppm/C while tt reads about 60.

@@ -12,8 +12,8 @@
 * l = 0. The mix leans on generic_po, whose res-low corner is the smaller one,
 * and the curvature branches bring the slope back.
 
-.param lhpo = 16.11    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
-.param lgpo = 1393.9   $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
+.param lhpo = 16.03    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
+.param lgpo = 1386.9   $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
 
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 1:8
@@ -52,20 +52,21 @@ xrg    rm     vss           sky130_fd_pr__res_generic_po  w=2     l={lgpo}
 * ------------------------------------------------------------------------------
 * PMOS mirror
 * ------------------------------------------------------------------------------
-* Gate area here sets most of the TC_ref spread under mismatch.
+* Gate area here sets most of the TC_ref spread under mismatch, and the output
+* copy (x5 against x4) a large share of f0's.
 
-xp3a   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58   $ four units a branch, 800 um2 at 190 nA/sq
-xp3b   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp3c   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp3d   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp4a   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp4b   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp4c   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp4d   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp5a   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp5b   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp5c   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xp5d   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=20   l=10   ad=5.8    as=5.8    pd=40.58  ps=40.58
+xp3a   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58   $ four units a branch, 1568 um2 at 190 nA/sq
+xp3b   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp3c   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp3d   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp4a   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp4b   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp4c   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp4d   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp5a   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp5b   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp5c   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp5d   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
 
 * Cascodes hold all three main drains at one voltage, so the copies do not
 * drift with the branch voltages over temperature. The drop across xrc sets
@@ -121,8 +122,8 @@ xinj   pg     su     vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=8    ad=0.1
 * Hot: one moderately inverted diode against two weak-inversion devices
 xhf    hgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ mirror's own bin, about 90 nA
 xhd    hgate  hgate  vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ near 3 uA/sq, so its VGS drifts less than a threshold
-xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=28.9 l=3    ad=8.381  as=8.381  pd=58.38  ps=58.38   $ sets the strength, 0.4 % of the output at 27 C and 5.3 % at 125 C
-xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=28.9 l=3    ad=8.381  as=8.381  pd=58.38  ps=58.38   $ same as xhb
+xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=12 l=3    ad=3.48  as=3.48  pd=24.58  ps=24.58   $ sets the strength
+xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=12 l=3    ad=3.48  as=3.48  pd=24.58  ps=24.58   $ same as xhb
 
 * Cold: a pfet and an nfet diode against two nfets
 * The pfet's VSG drifts about twice as fast as an nfet VGS, so the loop
