@@ -36,15 +36,23 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   end
 
   * f0 at -90 degrees, Q as |H(f0)|/|H(DC)|
+  * A measure that failed keeps its -1, and its temperature prints failed.
+  let fcross = -1
+  let hdc    = -1
+  let hpeak  = -1
   meas ac fcross when vp(vout)=-1.5707963 cross=1
   meas ac hdc    find vm(vout) at=100
   meas ac hpeak  find vm(vout) at=fcross
-  let q      = hpeak/hdc
-  let gaindb = 20*log10(hdc)
-  let fkhz   = fcross/1000
-  echo "f0_khz = $&fkhz"
-  echo "$qname = $&q"
-  echo "dc_gain_db = $&gaindb"
+  if (fcross > 0) & (hdc > 0) & (hpeak > 0)
+    let q      = hpeak/hdc
+    let gaindb = 20*log10(hdc)
+    let fkhz   = fcross/1000
+    echo "f0_khz = $&fkhz"
+    echo "$qname = $&q"
+    echo "dc_gain_db = $&gaindb"
+  else
+    echo "f0_khz = failed"
+  end
 
   let f0list[index] = fcross
   if $celsius = 27
