@@ -39,8 +39,10 @@ largest at 10 to 30 nA/sq. The required tail current is strongly concave
 reference over poly resistors is close to linear. The bow, not the slope, sets
 TC_eff at 231 to 332 ppm/C. A slope fix alone cannot go below about 230 ppm/C.
 Moving the pairs from 26 to 33 nA/sq trimmed it a little and brought the best
-resistor mix back inside its range. The stretch row of 100 ppm/C at tt stays
-missed.
+resistor mix back inside its range. The fourth revision bends the reference
+instead, with two curvature branches that sink from nbias a current that
+grows toward each end of the range (notes 30 to 32), and meets the stretch
+row of 100 ppm/C at tt.
 
 3. Effective mobility exponent of the fit
 =========================================
@@ -365,3 +367,46 @@ hold gm flat than at the typical corner, and the MOS corners barely move that
 need. Neither the resistor mix nor the curvature branches follow the passive
 corner, so the corners and crossings where resistors and transistors part
 read 150 to 174 ppm/C while tt reads about 60.
+
+33. A flat mirror shifting f0's slope
+=====================================
+
+The former 8/4 sink ran at 0.2 to 0.35 V of VDS against the diode's 0.6 V,
+so its ratio rose 2.8 % from -40 to 125 C, and the resistor mix had absorbed
+that drift. The long strong-inversion stacks of the fourth revision copy
+nbias flat, so f0_tc rose by 35 to 80 ppm/C and f0 at ff_hot and -40 C
+reached 262.2 kHz (extracted core). The slope was restored by the hot
+curvature branch's strength, not by putting the drift back.
+
+34. Replica pair device left at six fingers
+===========================================
+
+When the replica was fed with twice the reference current, its six-finger
+pair device ran at twice the pairs' density, and csr sat 22 to 47 mV above
+the tails' cs. Twelve fingers brought it to within -5 to +0.4 mV. The six
+added instances moved every later mismatch draw, so the sign-off seeds read
+0.695 % of f0 spread before and 0.908 % after, which shows how far one set
+of 30 seeds can move.
+
+35. Latch-up rule in a wide tail row
+====================================
+
+Seven 42/3 tail units in one well put the middle of the row more than 15 um
+from its n-tap ring, which Magic's rules refuse (LU.3). The OTA's tail and the
+bias mirror's replica are each drawn in two wells.
+
+36. Merged via cuts at the tail riser
+=====================================
+
+With the taller tail, the tail's cs track landed 0.1 um from the pair's lower
+cs track, and the riser's two via2 cuts merged (KLayout via2.1a_b). The
+tail's cs track now runs at the height of the pair's cs track, so the riser
+lands once.
+
+37. Narrow load mirror reading as a gm drop
+===========================================
+
+A 2/12 load mirror cut its share of f0's spread by 1.9 times, but near the
+0.3 V output level it left saturation and read as a drop of gm: f0_level
+reached 3.9 to 5.0 % and the OTA's gain fell to 39.3 dB at ff_hot. A 6/9 load
+was kept.

@@ -11,7 +11,9 @@ the plan, whose cases are S1 to S3, and from a review of the plan for closing
 the corners and drawing the core, made by reading the landed netlists, benches
 and the sign-off command's documentation (R10 to R14), and from a review of
 the first release with runs on its extracted core and of the revised plan
-(R15 to R21). The table below gives
+(R15 to R21), and from a review of the vin-referenced release with runs on its
+extracted core and of the plan for the next revisions (R22 to R31). The table
+below gives
 each finding that held, its severity, the fix and the test or run that covers
 it.
 
@@ -223,6 +225,90 @@ it.
        junction current stays under 0.04 % of the tail.
      - The well current record at −40, 27 and 125 C at ss and ff,
        ``tail_hold`` and ``f0_tc`` at every corner.
+
+   * - R22
+     - A 97 % high_po mix, which restored the slope after a subtracting
+       branch, widens the resistor corner and adds about 1.8 % to f0 at
+       ff_hot, which costs the window what the bow gains.
+     - serious
+     - Two curvature branches (one for the hot end, one for the cold end)
+       sink from nbias, and the mix moved to about 18 % high_po, so the
+       reference current rises 16.0 % at res low against 16.5 % before.
+     - ``f0_range`` and ``f0_nominal`` after the branches, the ``ref_bend``
+       row, and the attempt records on the stretch row.
+   * - R24
+     - f0 held only for the benches' 1 kohm source and exactly 2 pF: the
+       52 kohm pole moved f0 by -0.5 %/kohm of source and -0.42 % per
+       100 fF of load, inside a window 0.23 % wide.
+     - serious
+     - The pole resistor is about 76 kohm on three MIM units at the same
+       frequency (about -0.3 %/kohm), the bow is corrected, and the
+       datasheet states a source of 0 to 1 kohm and a load of 2.00 to
+       2.05 pF.
+     - ``drive`` bench with ``drive_f0_range``, ``drive_q_range`` and
+       ``drive_f0_nominal`` at a stiff source with 2.00 pF and at 1 kohm
+       with 2.05 pF.
+   * - R25
+     - f0 had a mismatch spread of 1.49 % at tt, and the highest of 30
+       samples at ff_hot reached 267.4 kHz.
+     - serious
+     - The bias chain was ranked block by block and resized: long
+       strong-inversion stacks for the nbias diode and the sink, larger
+       tail and replica units, a larger load mirror, twice the area for
+       the reference pair and its PMOS mirror. f0 σ/mean is 0.56 % at tt.
+     - Project row ``f0_sigma`` (30 samples at tt, at most 0.7 %), and
+       the 30-sample runs at ss_cold and ff_hot in the mismatch record.
+   * - R26
+     - The wells took about 2 ms to settle after a cold power-up, so f0 was
+       about 1 % low at 30 µs (extracted core) while ``bias_startup`` read
+       settled.
+     - serious
+     - A new block ``well_charge`` holds every well at a buffered copy of
+       the clamp's level until the bias chain runs, then releases it.
+     - Project row ``settle_f0`` (f0 from a 10 mV step 30 µs after the
+       ramp starts against settled, within 1 % at every corner) and
+       ``precharge_off``.
+   * - R27
+     - A pole moved to 1 MHz reads Q of 0.779 at the -90 degree point and
+       fails ``q_nominal``.
+     - serious
+     - The pole stays near 490 kHz, and C1 (15 units) and C2 (3 units)
+       stay where that reading puts Q.
+     - ``q_nominal``, ``q_range`` and ``drive_q_range``.
+   * - R28
+     - A 2.0 to 2.1 pF load costs about 0.4 % of f0 whatever the pole does,
+       so the ends could not be budgeted at x1.002.
+     - serious
+     - The load window is 2.00 to 2.05 pF, and both ends are held by rows
+       rather than a budget.
+     - ``drive`` bench rows.
+   * - R29
+     - The hand budget of f0's spread left out terms and did not close at
+       0.7 %.
+     - serious
+     - A run with one group's mismatch at a time ranked every term on the
+       extracted core. It found two terms that the hand budget missed, the
+       reference's PMOS output copy and the OTAs' load mirrors, and both
+       were enlarged.
+     - ``f0_sigma`` and the ranking in the mismatch record, section 4.
+   * - R30
+     - Degenerated tails cost cold headroom, and the tail sense units would
+       not see the resistor.
+     - serious
+     - No degeneration is used. The tails and the replica grew in area at
+       the same density, and the sense units of the benches follow the new
+       unit (42/3).
+     - ``tail_hold`` at every corner and at the ss, 1.62 V, -40 C
+       crossings, ``bias_startup`` and ``headroom``.
+   * - R31
+     - A current boost on a well overshoots the clamp level and recovers in
+       0.3 to 1 ms.
+     - serious
+     - The wells are pre-charged by voltage from a replica of the clamp
+       through a push-pull follower, and released by a timer that starts
+       only once the bias chain runs.
+     - ``settle_f0`` at every corner and at the crossings, with each
+       well's forward bias printed at 30 µs and settled.
 
 The second review's case S3 (no level matches the reference) did not hold for
 this kit. The measured coefficient that holds gm flat runs from about 800 to

@@ -108,25 +108,25 @@ The table gives the group terms of the kept design on the extracted core.
 | reference resistors | 0.187 | 0.185 |
 | all else | 0.084 | 0.071 |
 
-### 4.4 What is left
+### 4.4 The reference's PMOS mirror
 
-The row is missed. The reference's PMOS mirror, the reference resistors and the small terms give 0.57 % together, so the rest may add only about 0.40 % in quadrature, against 0.58 % today. A scratch copy with the reference's PMOS mirror units at 40/20 (four times the area at the same W/L) gave 0.264 % for that term on the same seeds (schematic), which would put the RSS of the kept design near 0.62 %. The mirror section of the reference was not changed here.
+The reference's PMOS mirror, the reference resistors and the small terms gave 0.57 % together, so the rest could add only about 0.40 % in quadrature, against 0.58 % in the kept sizing of section 4.3. A scratch copy with the mirror units at 40/20 (four times the area at the same W/L) gave 0.264 % for that term on the same seeds (schematic). The mirror units were then made 28/14, twice the area at the same W/L and in the same model bin as before, which keeps pg's capacitance and the start-up time within reach. With the curvature branches and the input pole of the same revision in place, the 30 seeds at tt read 0.557 % (`signoff sim signoff/hopsack_biquad.toml match --corner tt --samples 30 -j 4`, 2026-12-24, extracted core), and the row is met. A change of the device count ahead of any group moves every later draw, so the figure of one set of 30 seeds can move by about 0.1 % without a change of the design (section 4.3).
 
-### 4.5 Kept design at the three corners
+### 4.5 Design as built at the three corners
 
-The kept design was run on the extracted core with
+The design as built (the chain of section 4.4 with the curvature branches, the well pre-charge and the 76 kohm input pole) was run on the extracted core with
 
 ```
-signoff sim signoff/hopsack_biquad.toml match --corner tt --samples 30 -j 2 --out /tmp/bias/a2y_m
-signoff sim signoff/hopsack_biquad.toml match --corner ss_cold,ff_hot --samples 30 -j 2 --out /tmp/bias/f_mx
+signoff sim signoff/hopsack_biquad.toml match --corner tt --samples 30 -j 4 --out /tmp/lead/f_match_tt
+signoff sim signoff/hopsack_biquad.toml match --corner ss_cold,ff_hot --samples 30 -j 4 --out /tmp/lead/f_match_x
 ```
 
-on 2026-12-24. The table gives the figures of the 30 samples at each corner.
+on 2026-12-24. The table gives the figures of the 30 samples at each corner, taken from each sample's log.
 
 | Corner | f0 mean (kHz) | f0 sigma/mean (%) | Offset \|mean\| + 3 sigma (mV) | Q sigma/mean (%) | TC_eff mean (ppm/C) | TC_eff \|mean\| + 3 sigma (ppm/C) |
 |---|---|---|---|---|---|---|
-| tt | 193.58 | 0.908 | 6.32 | 0.80 | 248.0 | 299.7 |
-| ss_cold | 152.30 | 0.942 | 6.52 | 0.86 | 215.2 | 269.2 |
-| ff_hot | 250.29 | 0.880 | 6.06 | 0.75 | 281.1 | 338.2 |
+| tt | 196.35 | 0.557 | 6.22 | 0.95 | 34.2 | 62.5 |
+| ss_cold | 154.19 | 0.579 | 6.38 | 1.02 | 61.6 | 97.1 |
+| ff_hot | 252.95 | 0.540 | 6.06 | 0.89 | 55.2 | 116.0 |
 
-The highest f0 of any sample at ff_hot is 268.47 kHz (-40 C), against 267.35 kHz in the third revision. TC_eff rose at every corner, because the new sink mirrors nbias one to one flat over temperature (1.361 to 1.366 from -40 to 125 C), while the old 8/4 sink's ratio rose 2.8 % over the range, which the reference's resistor mix had been tuned against.
+The highest f0 of any sample and temperature at ff_hot is 258.15 kHz, under the 260 kHz of the f0 range, against 267.35 kHz in the third revision. The lowest f0 at 27 C at tt is 194.28 kHz, inside the nominal window.
