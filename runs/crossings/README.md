@@ -84,3 +84,27 @@ The configuration now lists `well_charge` as a cell and holds the settle bench. 
 | ff, 1.98 V, 125 C, res and cap high | 19.3 | 6.7 | +0.32 | 0.08 | 15.17 | 0.095 |
 
 The pre-charge releases the wells 21.8 and 23.6 µs after the start of the ramp at the two ss crossings, against 25.9 µs at ss_cold, so the step at 30 µs follows the release by at least 4 µs everywhere. When hot, the driver holds the wells below their junction level until release, and they are 12 to 15 mV short of settled at 30 µs, which reads as f0 0.3 to 0.4 % high.
+
+## 6. Fourth revision as built
+
+The design as built (bias chain sized for f0's spread, curvature branches, well pre-charge, 76 kΩ input pole) was run once at seven crossings on 2026-12-24, on the extracted core (`ota` and `bias_mirror` from their layouts, the rest schematic), with
+
+```
+signoff sim runs/crossings/crossings.toml BENCH -j 4 --out DIR
+```
+
+for the benches ac, drive, ref, startup, settle, levels and headroom. The configuration now also holds ss at 1.98 V and −40 °C, and sf and fs at 1.8 V with typical passives, which the plan's corner section lists, and the drive bench. A range runs over the swept temperatures, and the drive figures over both driver and load ends.
+
+| Crossing | f0, ac (kHz) | f0, drive (kHz) | TC_eff (ppm/°C) | Q | settle_f0 (%) | tail_hold (%) | tail VSD at 0.5 V (mV) | tc_ref (ppm/K) | ref bend (ppm/K²) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, −40 °C | 196.7 to 199.1 | 196.3 to 199.7 | 73.5 | 0.713 to 0.721 | −0.34 | 1.44 | 104.0 | 2095 | −4.44 |
+| ss, 1.98 V, −40 °C | 196.8 to 199.2 | 196.5 to 199.9 | 73.9 | 0.713 to 0.721 | −0.09 | 0.17 | 463.3 | 2095 | −4.50 |
+| ff, 1.62 V, 125 °C | 195.7 to 197.2 | 195.3 to 197.7 | 47.1 | 0.714 to 0.721 | +0.72 | 0.89 | 358.5 | 2174 | −5.33 |
+| ss, 1.62 V, −40 °C, res and cap low | 251.6 to 258.5 | 251.1 to 259.5 | 164.0 | 0.730 to 0.737 | −0.38 | 1.70 | 97.8 | 2071 | −4.30 |
+| ff, 1.98 V, 125 °C, res and cap high | 152.2 to 156.0 | 152.0 to 156.4 | 147.5 | 0.698 to 0.707 | +0.50 | 0.16 | 727.9 | 2201 | −5.64 |
+| sf, 1.8 V | 186.0 to 195.7 | 185.6 to 196.4 | 306.9 | 0.710 to 0.721 | −0.16 | 0.29 | 382.5 | 2393 | −7.39 |
+| fs, 1.8 V | 197.8 to 204.3 | 197.5 to 205.0 | 198.5 | 0.714 to 0.721 | −0.12 | 0.22 | 464.6 | 2002 | −3.22 |
+
+Every block starts and works at every crossing, and the bias error 30 µs after the ramp stays at 0.24 % or less. f0 stays inside the f0 range at every crossing and at both driver and load ends: at ss, 1.62 V, −40 °C with res and cap low it peaks at 258.5 kHz in the ac bench and at 259.5 kHz with a stiff driver and 2.00 pF, against 261.4 kHz in the third revision. TC_eff stays under the specification's 400 ppm/°C everywhere.
+
+The skewed process corners are the weak point of the curvature correction. The cold branch follows the pfet against the nfet, so at sf it overcorrects the cold end (f0 at −40 °C 3.7 % below 27 °C, TC_eff 306.9 ppm/°C) and at fs it undercorrects it (198.5 ppm/°C). There the reference's coefficient (2393 ppm/K at sf) and bend (−7.39 ppm/K² at sf, −3.22 at fs) leave the windows of the project rows `tc_ref` and `ref_bend`, which hold them at the locked corners. These misses are listed in `signoff/pending`. The passive crossings read 148 to 164 ppm/°C, because the slope that holds gm flat moves with the resistor corner and neither the mix nor the branches follow it (design failure notes, section 32).
