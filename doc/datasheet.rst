@@ -12,7 +12,9 @@ It drives 2 pF, takes its input at a 0.4 V common mode and runs from 1.62 to
 1.98 V over -40 to 125 C. Each transconductor is current-biased from a PTAT
 reference, and each PMOS input pair sits at the inversion level where the
 reference's temperature coefficient holds gm flat, so f0 holds over temperature
-without a trim.
+without a trim. Two curvature branches in the reference bend its current
+toward both ends of the range, which takes out the bow that a straight PTAT
+current leaves in gm.
 
 1.1 Block diagram
 -----------------
@@ -25,15 +27,16 @@ and gm2 and gm3 see only the loop's error.
 ::
 
      input_pole             gm1                    gm2
-   vin ──52 kΩ──┬── vinf    vinf ──►(+)──┐         n1 ───►(+)──┐
+   vin ──76 kΩ──┬── vinf    vinf ──►(+)──┐         n1 ───►(+)──┐
                 │           vout ──►(−)──┴──► n1   vinf ──►(−)──┴──► vout
                 │                             │                      │  ◄──(out)── gm3: (+) vinf, (−) vout
-            6.25 pF                         C1 17.5 pF             C2 3.75 pF + 2 pF load
+            3.75 pF                         C1 18.75 pF            C2 3.75 pF + 2 pF load
                 │
                vss
 
-   ptat_ref ══ nbias ══► bias_mirror (replica gate on vcm) ══ pbias ══► tails of gm1, gm2 and gm3
+   ptat_ref (curvature branches) ══ nbias ══► bias_mirror (replica gate on vcm) ══ pbias ══► tails of gm1, gm2 and gm3
    well_bias (four, level on vinf) ══► n-well of each OTA pair and of the replica pair
+   well_charge ══ charge, run ══► every well_bias, at start-up
 
 The connections of the three OTAs are listed below.
 
@@ -58,7 +61,7 @@ The connections of the three OTAs are listed below.
      - vout
      - vout (damping)
 
-C1 is 14 and C2 is 3 units of 1.25 pF MIM (17.5 and 3.75 pF). With C2' = C2 +
+C1 is 15 and C2 is 3 units of 1.25 pF MIM (18.75 and 3.75 pF). With C2' = C2 +
 Cload + Cpar, gm1 = gm2 = gm3 = gm and P(s) the input pole, the transfer
 function is
 
@@ -66,17 +69,24 @@ function is
 
 The vin terms of gm2 and gm3 cancel when the two match. f0 is read where the
 phase of vout crosses −90° and Q as \|H(f0)\|/\|H(DC)\|, as the specification
-defines them, so the pole's phase (about 23° at f0, tt) is part of both. The C1
-and C2 counts and the reference current were chosen with the pole in place. At
-DC gm1 integrates until vout equals vin, so the DC gain is 1 − 1/A1 and the
-output offset is that of gm1 alone.
+defines them, so the pole's phase at f0 is part of both, and Q is set by the
+ratio of C1 to C2' together with the pole's frequency. At DC gm1 integrates
+until vout equals vin, so the DC gain is 1 − 1/A1 and the output offset is that
+of gm1 alone.
 
-The pole (``input_pole``) is a res_high_po of 0.69 × 110 µm (about 52 kΩ) and
-five 1.25 pF MIM units (6.25 pF), near 490 kHz at tt and 27 C. It sits ahead
+The pole (``input_pole``) is a res_high_po of 0.69 × 160 µm (about 76 kΩ) and
+three 1.25 pF MIM units (3.75 pF), near 490 kHz at tt and 27 C. It sits ahead
 of all three input connections, which must stay on the one node vinf. It keeps
 two things out of the pairs: the capacitive path from the input through each
-pair's common-source node into vout, which set the former stop-band floor, and
-interferers above the pass band, which the pairs rectify (section 2.2).
+pair's common-source node into vout, and interferers above the pass band,
+which the pairs rectify (section 2.2). The driver's source resistance adds to
+the pole's resistor, so the resistor is made large against it. The pair gates
+on vinf couple it to vout (about 0.17 pF, through gm1 and gm3) and to n1
+(about 0.08 pF, through gm2), which raises Q, and C1 holds one unit more than
+the ratio alone would need. A larger resistor on a smaller capacitor would cut
+the driver's term further, but 205 kohm on one unit let the gates' load droop
+f0 by 2 % at 125 C and carried the wells' recovery after start-up into vinf
+(design failure notes, section 24).
 
 1.2 Blocks
 ----------
@@ -94,43 +104,52 @@ The blocks are listed below. Each is one hand-written SPICE subcircuit in
      - View in the filter benches
    * - ``hopsack_biquad``
      - vdd vss vin vcm vout
-     - top level, C1 (14 units) and C2 (3 units) as 1.25 pF MIM arrays with
+     - top level, C1 (15 units) and C2 (3 units) as 1.25 pF MIM arrays with
        the bottom plate on vss
      - schematic, estimated wire loads
    * - ``input_pole``
      - vss in out
-     - res_high_po 0.69/110 µm and five 1.25 pF MIM units
+     - res_high_po 0.69/160 µm and three 1.25 pF MIM units
      - schematic, estimated wire loads
    * - ``ptat_ref``
      - vdd vss nbias
-     - weak-inversion NMOS pair 1:8 with cascodes, series res_high_po and
-       res_generic_po, cascoded PMOS mirror, switched start-up
+     - weak-inversion NMOS pair 1:8 (units of 35/5.6) with cascodes, series
+       res_high_po and res_generic_po (18 % and 82 % of R), cascoded PMOS
+       mirror (four 28/14 units a branch), output diode of two 4/20 in
+       series, switched start-up, hot and cold curvature branches
      - schematic, estimated wire loads
    * - ``bias_mirror``
      - vdd vss vcm nbias pbias well
-     - cascoded NMOS sink into a PMOS tail replica (five units of 29.4/2.1)
-       held at the tails' common-source voltage by a replica pair device (six
-       fingers of 8.2/1.06, gate on vcm)
+     - two stacks of 4/20 over 4/20 under a 64/1.5 cascode, sinking twice the
+       reference current from a tail replica of ten 42/3 units, held at the
+       tails' common-source voltage by a replica pair device (twelve fingers
+       of 8.2/1.06, gate on vcm)
      - extracted layout, capacitance only
    * - ``ota``
      - vdd vss inp inn out pbias well
      - PMOS pair of four fingers a side of 8.2/1.06 with its n-well on the
-       well port, NMOS mirror load, PMOS tail of seven units of 29.4/2.1 in
-       weak inversion
+       well port, NMOS mirror load of 6/9, PMOS tail of seven units of 42/3
+       in weak inversion
      - extracted layout, capacitance only
    * - ``well_bias``
-     - vdd vss pbias level well
+     - vdd vss pbias level well charge run
      - sink of about 0.4 nA copied from pbias, clamp device (20/2, gate on
-       level) and bleed into the well
+       level) and bleed into the well, and a switch from the well to charge
+       that is on until run rises
+     - schematic, estimated wire loads
+   * - ``well_charge``
+     - vdd vss pbias nbias level charge run
+     - two timers on pbias, sixteen copies of the clamp fed with about sixteen
+       sinks' worth, and a follower that drives charge at their level until
+       run rises
      - schematic, estimated wire loads
 
 The filter holds four ``well_bias`` instances, one for each OTA's pair and one
-for the replica pair, all with level on vinf. Each tail's seven units of 29.4/2.1
-(432 µm²) have twice the area of the former 21/1.5 units at the same W/L,
-because the vin reference doubles Q's sensitivity to a gm2–gm3 mismatch
-(section 4). The pair has half
-the former gate area (35 µm² a side at the same W/L and density), which lowers
-the capacitive path from the input into vout.
+for the replica pair, all with level on vinf, and one ``well_charge``. The
+bias chain was sized for f0's spread under mismatch (section 4): the nbias
+diode and the sink run in strong inversion as long stacks, the tail and
+replica units have twice the former area at the same W/L, and the reference's
+pair and PMOS mirror have twice their former area.
 
 1.3 Ports
 ---------
@@ -152,39 +171,51 @@ The IP has no digital logic and no enable. Its ports are listed below.
      - ground, also the bottom plate of every MIM capacitor
    * - vin
      - input
-     - signal input at a 0.4 V common mode, into the 52 kΩ of the input pole
+     - signal input at a 0.4 V common mode, into the 76 kΩ of the input pole,
+       from a driver of 0 to 1 kΩ source resistance
    * - vcm
      - input
      - 0.4 V reference from the host, gate of the bias mirror's replica pair
        device only
    * - vout
      - output
-     - filtered output at the input's DC level, for a 2 pF load
+     - filtered output at the input's DC level, for the ADC's 2 pF with up to
+       50 fF of routing (2.00 to 2.05 pF)
 
-vcm sets only the common-source voltage that the replica copies into the
-tails. It no longer reaches gm2 and gm3. With the replica's gate on the input
-instead, a trial gave f0 a line sensitivity of 2.06 %/V at ff_hot on the
-extracted core, because the signal reached pbias, so the gate stays on vcm.
+The driver's source resistance and the load are part of f0. Over the source
+range of 0 to 1 kohm and the load range of 2.00 to 2.05 pF, f0 moves by about
+0.5 % (section 2.4), and f0 and Q are held at both ends by rows. vcm sets only
+the common-source voltage that the replica copies into the tails, and it does
+not reach gm2 and gm3.
 
 1.4 Well bias
 -------------
 
 With the pair's gates at 0.5 V, the input's peak and a legal quasi-static
 level, and vdd at 1.62 V, a pair at its design density leaves its
-weak-inversion tail too little VSD when cold, and all three tails see this now
-that every OTA's common mode follows the input. Each pair's n-well is therefore
+weak-inversion tail too little VSD when cold. Each pair's n-well is therefore
 forward-biased below its common source by a bias that falls with temperature.
 
 A sink of about 0.4 nA, copied from pbias, reaches the well through a clamp
 device whose gate is on the input level. When hot, the pair's source junction
-takes the sink and sets its own forward voltage (about 45 mV at 125 C). When
-cold, the clamp limits, and the well sits near one low-density VSG above the
-input, about 0.24 V of forward bias, which follows neither vdd nor the input
-level. The junction current is at most the sink, under 0.04 % of the tail
-against the 0.1 % allowed for it (record Well forward bias of the input pairs,
-section 2, schematic). The replica pair takes the same bias, so pbias tracks the
-tails. Section 2.3 gives the tail current with the input held at 0.5 V, and
-section 14.3 the effects that the kit's model leaves out.
+takes the sink and sets its own forward voltage (about 7 mV at 125 C on the
+extracted core). When cold, the clamp limits, and the well sits about 0.23 V
+below the common source, which follows neither vdd nor the input level. The
+junction current is at most the sink, under 0.04 % of the tail against the
+0.1 % allowed for it (record Well forward bias of the input pairs, section 2,
+schematic). The replica pair takes the same bias, so pbias tracks the tails.
+
+The wells are charged only by sub-nanoamp currents, so after a cold power-up
+they would take about 2 ms to settle, and f0 read about 1 % low 30 µs after
+the ramp. ``well_charge`` holds every well at a copy of the clamp's level from
+the moment the bias chain runs: sixteen copies of the clamp, fed with about
+sixteen sinks' worth, give that level, and a push-pull follower drives it onto
+the charge bus, which each ``well_bias`` connects to its well until run rises.
+A timer on pbias releases the wells 19.7 µs (tt), 25.5 µs (ss_cold) and
+16.5 µs (ff_hot) after the supply ramp starts, which is 3 to 10 µs after the
+bias is up, and everything in the block is then off and parked (section 5).
+Section 2.3 gives the tail current with the input held at 0.5 V, and section
+14.3 the effects that the kit's model leaves out.
 
 2. Electrical characteristics
 =============================
@@ -219,18 +250,19 @@ deck at each corner, with the corner's process, supply and passives.
      - low
 
 Unless a table says otherwise, every figure of this section comes from the
-sign-off run ``signoff run signoff/hopsack_biquad.toml`` of 2026-12-23, on the
+sign-off run ``signoff run signoff/hopsack_biquad.toml`` of 2026-12-24, on the
 extracted core: ``ota`` and ``bias_mirror`` are simulated from their extracted
-layouts (capacitance only), and ``ptat_ref``, ``well_bias``, ``input_pole``,
-the MIM capacitors and the top-level wiring from the schematic. The sign-off
-command labels such runs "schematic" because some blocks stay schematic. A
-range gives the worst value over the three corners and the nine temperatures
-of each. The benches drive vin from a 1 kΩ source and vcm through 5 kΩ, with
-2 pF on vout.
+layouts (capacitance only), and ``ptat_ref``, ``well_bias``, ``well_charge``,
+``input_pole``, the MIM capacitors and the top-level wiring from the
+schematic. The sign-off command labels such runs "schematic" because some
+blocks stay schematic. A range gives the worst value over the three corners
+and the nine temperatures of each. The benches drive vin from a 1 kΩ source
+and vcm through 5 kΩ, with 2 pF on vout, and the ``drive`` bench adds a stiff
+source with 2.00 pF and a 1 kΩ source with 2.05 pF.
 
 The run was made by ``.ci/run`` on a clean clone and ended ``SIGNOFF PASS``,
-with every row met and both planted faults caught. The stretch row of f0
-TC_eff at tt is missed, which gates nothing.
+with every row met, the stretch rows included, and all three planted faults
+caught.
 
 The rows of the specification are given in the table below. The model rows
 come from the ``model`` bench of the same run (section 12).
@@ -245,65 +277,66 @@ come from the ``model`` bench of the same run (section 12).
      - Status
    * - f0 at tt, 27 C
      - 194 to 206 kHz
-     - 194.36 kHz
-     - met, 0.19 % margin (section 14.1)
+     - 196.60 kHz
+     - met (section 14.1)
    * - Q at tt, 27 C
      - 0.672 to 0.742
-     - 0.717
+     - 0.714
      - met
    * - f0 over corners and temperature
      - 140 to 260 kHz
-     - 152.79 to 259.88 kHz
-     - met, 0.05 % margin at ff_hot, -40 C (section 14.1)
+     - 154.27 to 254.69 kHz
+     - met (section 14.1)
    * - Q over corners and temperature
      - 0.64 to 0.78
-     - 0.705 to 0.734
+     - 0.698 to 0.737
      - met
    * - f0 TC_eff, every corner
      - ≤ 400 ppm/C
-     - 170.5 (tt), 183.1 (ss_cold), 201.4 (ff_hot)
+     - 32.1 (tt), 58.1 (ss_cold), 59.0 (ff_hot)
      - met
    * - f0 TC_eff at tt (stretch)
      - ≤ 100 ppm/C
-     - 170.5 ppm/C
-     - missed
+     - 32.1 ppm/C
+     - met
    * - DC gain
      - 0 ± 0.5 dB
-     - −0.044 to −0.057 dB
+     - −0.042 to −0.053 dB
      - met
    * - Q σ/mean, 30 mismatch samples at tt
      - ≤ 3 %
-     - 1.24 %
+     - 0.95 %
      - met
    * - Output offset, \|mean\| + 3σ
      - ≤ 15 mV
-     - 6.27 mV
+     - 6.22 mV
      - met
    * - Bias settling 20 µs after a 10 µs ramp
      - ≤ 1 %
-     - 0.195 % worst (tt)
+     - 0.131 % worst (tt)
      - met
    * - Step overshoot
      - ≤ 10 %
-     - 0.78 % worst (ff_hot)
+     - 0.79 % worst (ff_hot)
      - met
    * - Supply current at tt, 1.8 V, 27 C
      - ≤ 40 µA
-     - 14.37 µA
+     - 15.21 µA
      - met
    * - Model f0 against transistors (model)
      - ≤ 2 %
-     - 0.56 % worst (ff_hot)
+     - 1.51 % worst (ff_hot)
      - met
    * - Model THD at 200 mVpp, f0/10 (model, stretch)
      - ≤ −46 dBc
-     - −72.2 (tt), −68.8 (ss_cold), −64.9 (ff_hot)
+     - −73.0 (tt), −67.2 (ss_cold), −65.8 (ff_hot)
      - met
 
 The project's own rows follow, from the same run. The rows of ota alone and
-bias_mirror alone come from the drawn cells' own sign-off runs of the same day
-(``signoff run signoff/ota.toml`` and ``signoff run signoff/bias_mirror.toml``),
-also on the extracted layouts. The model row is that of section 12.
+bias_mirror alone come from the drawn cells' own sign-off runs of the same
+``.ci/run`` (``signoff run signoff/ota.toml`` and ``signoff run
+signoff/bias_mirror.toml``), also on the extracted layouts. The model row is
+that of section 12.
 
 .. list-table::
    :header-rows: 1
@@ -313,101 +346,132 @@ also on the extracted layouts. The model row is that of section 12.
      - Limit
      - Result
      - Worst at
+   * - f0 σ/mean at 27 C, 30 mismatch samples at tt
+     - ≤ 0.7 %
+     - 0.557 %
+     - tt
+   * - f0 at both driver and load ends, -40, 27 and 125 C
+     - 140 to 260 kHz
+     - 154.11 to 255.63 kHz
+     - ff_hot, stiff driver, -40 C
+   * - Q at both driver and load ends
+     - 0.64 to 0.78
+     - 0.698 to 0.740
+     -
+   * - f0 at tt, 27 C, at both driver and load ends
+     - 194 to 206 kHz
+     - 196.21 to 197.24 kHz
+     - 1 kΩ with 2.05 pF
+   * - f0 30 µs after the supply ramp starts, against settled
+     - ±1 %
+     - −0.32 to +0.48 %
+     - ff_hot
+   * - Pre-charge current once released
+     - ≤ 1 nA
+     - 0.34 nA
+     - ff_hot
    * - Tail VSD with the input at its 0.5 V peak
      - ≥ 40 mV
-     - 110.9 mV
+     - 110.3 mV
      - ss_cold
    * - f0 change with vin held at 0.3 and 0.5 V, -40, 27 and 125 C
      - ≤ 2 %
-     - 0.89 %
+     - 0.84 %
      - ss_cold
    * - Q with vin held at 0.3, 0.4 and 0.5 V, -40, 27 and 125 C
      - 0.64 to 0.78
-     - 0.704 to 0.734
+     - 0.698 to 0.738
      -
    * - Tail current change with vin held at 0.5 V, -40, 27 and 125 C
      - ≤ 2 %
-     - 1.35 %
+     - 1.24 %
      - ss_cold
    * - Overshoot of a 10 mV step from a 0.3 V and a 0.5 V base
      - ≤ 10 %
-     - 0.80 %
+     - 0.81 %
      - ff_hot
    * - Start-up branch current after release
      - ≤ 1.5 nA
-     - 0.0045 nA
+     - 0.0046 nA
      - ff_hot
    * - Settled supply current, every corner
      - ≥ 6 µA
-     - 10.40 µA
+     - 10.81 µA
      - ss_cold
    * - f0 TC_eff under mismatch, \|mean\| + 3σ
      - ≤ 400 ppm/C
-     - 220.5 ppm/C
+     - 62.5 ppm/C
      - tt
    * - f0 TC_eff with the high_po heads drifting like the body
      - ≤ 400 ppm/C
-     - 202.9 ppm/C
+     - 63.0 ppm/C
      - ff_hot
    * - OTA open-loop gain
      - ≥ 40 dB
-     - 44.7 dB
+     - 45.3 dB
      - ff_hot
    * - Reference coefficient at 42.5 C
      - 1950 to 2300 ppm/K
-     - 2073 to 2097 ppm/K
+     - 2118 to 2147 ppm/K
      -
+   * - Bend of the reference current about 42.5 C
+     - −6.5 to −4.1 ppm/K²
+     - −5.17 to −4.60 ppm/K²
+     - ss_cold
    * - Gain of the fundamental at 200 mVpp, 20 kHz
      - 0 ± 0.5 dB
-     - −0.091 dB
+     - −0.094 dB
      - ss_cold
    * - THD at 200 mVpp, 20 kHz
      - ≤ −55 dBc
-     - −62.5 dBc
+     - −62.7 dBc
      - ff_hot
    * - Largest gain from 5 to 100 MHz, -40, 27 and 125 C
      - ≤ −45 dB
-     - −55.8 dB
+     - −57.5 dB
      - ff_hot, -40 C
    * - f0 line sensitivity, 1.62 to 1.98 V
      - ≤ 2 %/V
-     - 0.40 %/V
-     - ss_cold
+     - 0.23 %/V
+     - tt
    * - Tail current kick after a 50 mV supply step
      - ≤ 15 %
-     - 4.3 %
+     - 3.1 %
      - ff_hot
    * - OTA gain, ota alone
      - ≥ 40 dB
-     - 44.7 dB
+     - 45.3 dB
      - ff_hot
    * - Tail over reference current, bias_mirror alone
      - 1.30 to 1.45
-     - 1.342 to 1.383
+     - 1.362 to 1.366
      -
    * - Model f0 at tt, 27 C (model)
      - 194 to 206 kHz
-     - 195.2 kHz
+     - 199.0 kHz
      - tt only
 
 The 40 mV headroom row stays, but it is the tail-current row of section 2.3
 that shows whether a tail holds its current, because a tail can pass 40 mV of
-VSD while losing over 10 % of its current.
+VSD while losing over 10 % of its current. The bend row holds the reference's
+curvature where the branches put it, and it reads −3.2 to −3.7 ppm/K² with
+the hot branch left out and about −2.2 ppm/K² with the cold branch left out
+(scratch runs of the ``ref`` bench, 2026-12-24, schematic reference).
 
 2.1 Frequency response
 ----------------------
 
 The magnitude response at 27 C is shown below for the three corners, from the
 ``ac`` bench of the sign-off run. From its response data, the -3 dB frequency
-at 27 C is 197.9 kHz (tt), 151.9 kHz (ss_cold) and 263.1 kHz (ff_hot).
+at 27 C is 199.4 kHz (tt), 151.9 kHz (ss_cold) and 265.6 kHz (ff_hot).
 
 .. figure:: response_27c.png
 
    Magnitude of vout against the source, 27 C, extracted core.
 
-A notch lies at 1.7 MHz (ss_cold) to 2.6 MHz (ff_hot), where the capacitive
-path from the input into vout cancels the loop's response. Above it the
-response stays below −55 dB (section 2.2).
+A notch lies at about 1.8 MHz (ss_cold) to 2.6 MHz (ff_hot), where the
+capacitive path from the input into vout cancels the loop's response. Above it
+the response stays below −57 dB (section 2.2).
 
 2.2 Stop band and interferer
 ----------------------------
@@ -424,33 +488,29 @@ and reports the largest \|H\| from 5 to 100 MHz. Its figures are given below.
      - ss_cold
      - ff_hot
    * - -40 C
-     - −58.4
-     - −61.4
-     - −55.8
+     - −61.2
+     - −66.6
+     - −57.5
    * - 27 C
-     - −59.3
-     - −62.1
-     - −56.7
+     - −62.0
+     - −66.4
+     - −58.5
    * - 125 C
-     - −59.6
-     - −62.2
-     - −57.6
+     - −61.3
+     - −65.1
+     - −58.3
 
-Before the input pole and the smaller pair the response levelled off at about
-−39 dB above 3 MHz (vcm-referenced filter, extracted core) and at about −33 dB
-in the vin-referenced filter (schematic, record Stop band and interferer,
+Before the input pole and the smaller pair of the third revision the response
+levelled off at about −33 dB above 3 MHz (record Stop band and interferer,
 section 2). The floor came from a capacitive path through each pair's
-common-source node into vout. The pole attenuates the input ahead of every
-pair, and the halved gate area lowers the coupling itself.
+common-source node into vout.
 
 The ``interferer`` bench applies 200 mVpp at 1 MHz and then at 10 MHz about
 0.4 V on vin and reports ``interferer_dc_mv``, the shift of vout's average from
 20 to 30 µs against its value at rest. The shift comes from the pairs
 rectifying what reaches their gates. The figure has no row. The sign-off run
 leaves out benches without a row, so ``.ci/run`` prints it at every corner with
-``signoff sim``. The figures below come from ``signoff sim
-signoff/hopsack_biquad.toml interferer --corner tt,ss_cold,ff_hot`` of
-2026-12-23 on the extracted core.
+``signoff sim``. The figures below come from that run of the same ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -461,16 +521,13 @@ signoff/hopsack_biquad.toml interferer --corner tt,ss_cold,ff_hot`` of
      - ss_cold
      - ff_hot
    * - 200 mVpp at 1 MHz
-     - −0.125
-     - −0.142
-     - −0.190
+     - −0.105
+     - −0.134
+     - −0.157
    * - 200 mVpp at 10 MHz
-     - −0.013
-     - −0.015
-     - −0.013
-
-Before the pole the shift at ss_cold was −1.75 mV at 1 MHz and −11.55 mV at
-10 MHz (vin-referenced filter, schematic, same record, section 2).
+     - −0.019
+     - −0.023
+     - −0.017
 
 2.3 Input level
 ---------------
@@ -490,41 +547,72 @@ gm2 and gm3 take vinf as their reference, so a quasi-static input away from
      - ss_cold
      - ff_hot
    * - f0 at 27 C, vin at 0.3 / 0.4 / 0.5 V (kHz)
-     - 194.1 / 194.4 / 194.4
-     - 152.7 / 152.8 / 152.6
-     - 251.1 / 251.5 / 251.6
+     - 196.1 / 196.6 / 196.7
+     - 154.1 / 154.4 / 154.3
+     - 252.5 / 253.3 / 253.5
    * - Worst f0 change against 0.4 V (%)
-     - 0.43
-     - 0.89
-     - 0.52
+     - 0.59
+     - 0.84
+     - 0.71
    * - Q over the levels and temperatures
-     - 0.716 to 0.721
-     - 0.704 to 0.709
-     - 0.730 to 0.734
+     - 0.713 to 0.721
+     - 0.698 to 0.707
+     - 0.730 to 0.738
    * - Worst tail current change at 0.5 V (%)
-     - 0.32
-     - 1.35
-     - 0.23
+     - 0.25
+     - 1.24
+     - 0.16
    * - Step overshoot from 0.3 / 0.5 V (%)
-     - 0.49 / 0.51
-     - 0.32 / 0.34
-     - 0.73 / 0.80
+     - 0.38 / 0.39
+     - 0.21 / 0.22
+     - 0.76 / 0.81
    * - Tail VSD at the 0.5 V peak, ``headroom`` bench (mV)
-     - 426
-     - 110.9
-     - 710
+     - 423
+     - 110.3
+     - 709
 
-The worst tail change is at ss_cold and -40 C, where a tail carries 1.35 % less
-at 0.5 V than at 0.4 V. Before the vin reference, f0 at tt fell to 141 kHz with
-vin at 0.5 V, and a 10 mV step from a 0.5 V base overshot by 17.8 %
-(vcm-referenced filter, extracted core, as recorded in the design review
-table).
+The worst tail change is at ss_cold and -40 C, where a tail carries 1.24 % less
+at 0.5 V than at 0.4 V.
+
+2.4 Driver and load
+-------------------
+
+The ``drive`` bench runs the f0 sweep at -40, 27 and 125 C at the two ends of
+the driver and load window: a stiff source (1 mΩ, since ngspice refuses a
+resistor of zero) with 2.00 pF, and a 1 kΩ source with 2.05 pF. Its figures
+are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - f0 at -40 / 27 / 125 C (kHz)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - stiff source, 2.00 pF
+     - 198.29 / 197.24 / 197.67
+     - 155.50 / 154.83 / 156.21
+     - 255.63 / 254.21 / 253.15
+   * - 1 kΩ source, 2.05 pF
+     - 197.25 / 196.21 / 196.67
+     - 154.76 / 154.11 / 155.48
+     - 254.14 / 252.74 / 251.72
+   * - Q over the three temperatures, both ends
+     - 0.713 to 0.723
+     - 0.698 to 0.708
+     - 0.730 to 0.740
+
+The two ends part by 0.52 % (tt), 0.47 % (ss_cold) and 0.59 % (ff_hot). The
+source term is about −0.3 %/kΩ and the load term about −0.2 % for the 50 fF,
+because the load is about a third of C2'. A driver above 1 kΩ, or more load,
+lowers f0 further and must be counted against the nominal window.
 
 3. Temperature behaviour
 ========================
 
 f0 over temperature is given below for each corner (kHz, extracted core,
-sign-off run of 2026-12-23). TC_eff is (max − min)/(f0 at 27 C × 165 C).
+sign-off run of 2026-12-24). TC_eff is (max − min)/(f0 at 27 C × 165 C).
 
 .. list-table::
    :header-rows: 1
@@ -542,50 +630,67 @@ sign-off run of 2026-12-23). TC_eff is (max − min)/(f0 at 27 C × 165 C).
      - 125 C
      - TC_eff (ppm/C)
    * - tt
-     - 199.8
-     - 196.8
-     - 195.0
-     - 194.4
-     - 195.1
-     - 196.0
-     - 196.9
-     - 197.8
-     - 198.9
-     - 170.5
+     - 197.6
+     - 197.3
+     - 196.7
+     - 196.6
+     - 197.1
+     - 197.3
+     - 197.2
+     - 197.2
+     - 197.0
+     - 32.1
    * - ss_cold
-     - 156.3
-     - 154.1
-     - 152.9
-     - 152.8
-     - 153.6
-     - 154.5
-     - 155.4
-     - 156.4
-     - 157.4
-     - 183.1
+     - 155.1
+     - 154.7
+     - 154.3
+     - 154.4
+     - 154.9
+     - 155.3
+     - 155.5
+     - 155.6
+     - 155.8
+     - 58.1
    * - ff_hot
-     - 259.9
-     - 255.6
-     - 252.9
-     - 251.5
-     - 252.2
-     - 252.9
+     - 254.7
+     - 254.4
      - 253.7
-     - 254.6
-     - 255.8
-     - 201.4
+     - 253.3
+     - 253.7
+     - 253.6
+     - 253.2
+     - 252.7
+     - 252.2
+     - 59.0
 
 .. figure:: f0_temperature.png
 
    f0 against temperature, extracted core, from the ``ac`` bench of the same
    sign-off run.
 
-f0(T) is a U with its minimum near 27 C, so TC_eff is set by the bow of gm
-over temperature, not by a slope. Under a tail current that is linear in
-temperature gm of the pair sags in mid-range, while the PTAT reference over
-poly resistors is close to linear. The cold end is the higher one, so f0 at
-ff_hot and -40 C sets the top of the f0 range. Q stays within 0.717 to 0.721
-(tt), 0.705 to 0.709 (ss_cold) and 0.731 to 0.734 (ff_hot) over temperature.
+Under a tail current that is linear in temperature, gm of the pair sags in
+mid-range, so f0(T) was a U with a bow of 2.3 to 3.3 % at -40 C in the third
+revision, and TC_eff was set by that bow (170.5 to 201.4 ppm/C). The tail
+current that holds gm flat is concave in temperature, while the PTAT reference
+over poly resistors is nearly straight. Two branches in ``ptat_ref`` therefore
+sink from nbias a current that grows toward each end of the range. In each, a
+diode stack fed from a copy of the reference current drives stacked nfets in
+weak inversion, so only part of the threshold's drift sets the slope. The hot
+branch takes about 0.2 % of the output at 27 C and about 2 % at 125 C, and the
+cold branch about 2 % at 27 C and 7 % at -40 C. Neither feeds back into the
+reference's core, so the start-up is unchanged. The resistor mix moved from
+35 % to 18 % high_po, which narrows the resistor's corner (the reference
+current rises 16.0 % at res low against 16.5 %), so the correction does not
+widen f0's spread over the passive corner. The bow at -40 C is now +0.53 %
+(tt), +0.43 % (ss_cold) and +0.56 % (ff_hot). The attempts on the stretch row
+are recorded under ``runs/f0_tc_typical``.
+
+The correction follows neither the passive corner nor the skew of pfet
+against nfet. The slope that holds gm flat moves by about ±110 ppm/K with the
+resistor corner, and the cold branch scales with the pfet's VSG against the
+nfet's VGS, so the passive crossings read 148 to 164 ppm/C and the sf and fs
+crossings 306.9 and 198.5 ppm/C (section 14.2). Q stays within 0.714 to 0.721
+(tt), 0.698 to 0.707 (ss_cold) and 0.731 to 0.737 (ff_hot) over temperature.
 
 The supporting block figures are given below (same run). The OTA figures are
 those of the ``ota`` bench on the extracted OTA.
@@ -599,21 +704,25 @@ those of the ``ota`` bench on the extracted OTA.
      - ss_cold
      - ff_hot
    * - Reference current at 27 C (µA)
-     - 1.583
-     - 1.366
-     - 1.847
+     - 1.639
+     - 1.408
+     - 1.907
    * - Reference coefficient at 42.5 C (ppm/K)
-     - 2086
-     - 2097
-     - 2073
+     - 2131
+     - 2118
+     - 2147
+   * - Bend of the reference current at 42.5 C (ppm/K²)
+     - −4.88
+     - −4.60
+     - −5.17
    * - OTA gm over temperature (µS)
-     - 18.30 to 19.47
-     - 15.76 to 16.96
-     - 21.32 to 22.50
+     - 18.91 to 19.70
+     - 16.25 to 17.08
+     - 21.98 to 22.72
    * - OTA open-loop gain over temperature (dB)
-     - 44.9 to 46.5
-     - 45.0 to 46.3
-     - 44.7 to 46.8
+     - 45.5 to 46.8
+     - 45.5 to 46.5
+     - 45.3 to 47.0
 
 4. Mismatch
 ===========
@@ -621,56 +730,88 @@ those of the ``ota`` bench on the extracted OTA.
 When gm2 and gm3 differ by ε, the vin terms no longer cancel, and the
 numerator of H(s) becomes P(s)·(gm1·gm2 + (gm3 − gm2)·C1·s). The extra term is
 about 1.41·ε of the response at f0, so the vin reference doubles Q's
-sensitivity to gm3 (−2 % of Q for +1 % of gm3, against −1 % with the vcm
-reference) and gives f0 a sensitivity to gm3 that it did not have. A schematic
-trial at tt with one tail 1 % up gave f0 +0.98 % and Q −1.96 %. The tails were
-given twice their former area for this. In 30-sample schematic runs at tt
-before the input pole, Q σ/mean was 2.59 % with the former tails and 2.19 %
-with the larger ones, and with the pole in place it fell to about 1.05 %
-(the last two from record Stop band and interferer, section 4). The cause of that
-last fall was not analysed.
+sensitivity to gm3.
+
+f0's spread comes from the bias chain, which is common to all three OTAs. A
+run with one group's mismatch at a time ranked the terms on the extracted core
+of the third revision (record Mismatch at the extreme corners, section 4):
+the sink and the nbias diode (0.90 and 0.72 % of f0), the reference's PMOS
+output copy (0.54 %), the tail replica (0.44 %), the OTAs' load mirrors
+(0.40 %), the reference pair (0.38 %) and the tails (0.36 %). The nbias diode
+and the sink are now long stacks in strong inversion (gm/ID about 7.5 /V
+against 18.5), the replica and the tails have twice the area at the same W/L,
+the load mirrors are 6/9, and the reference's pair and PMOS mirror have twice
+their former area. f0 σ/mean fell from 1.49 % to 0.56 % at tt.
 
 The mismatch rows run 30 fixed-seed samples of the ``match`` bench at tt
-(sign-off run of 2026-12-23, extracted core). Q σ/mean is 1.24 %. The output
-offset has a mean of 0.97 mV and σ of 1.77 mV, so \|mean\| + 3σ is 6.27 mV.
-TC_eff of f0 has \|mean\| + 3σ of 220.5 ppm/C.
-
-The same 30 samples were run once outside CI at the extreme corners with
-``signoff sim signoff/hopsack_biquad.toml match --corner ss_cold,ff_hot
---samples 30`` on 2026-12-23, on the extracted core. The results of the three
-corners are given below.
+(sign-off run of 2026-12-24, extracted core). f0 σ/mean at 27 C is 0.557 %, Q
+σ/mean 0.95 %, the output offset's \|mean\| + 3σ 6.22 mV, and TC_eff's
+\|mean\| + 3σ 62.5 ppm/C. The same 30 samples were run once outside CI at
+the extreme corners with ``signoff sim signoff/hopsack_biquad.toml match
+--corner ss_cold,ff_hot --samples 30`` on 2026-12-24, on the extracted core.
+The results of the three corners are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 20 36
+   :widths: 16 18 20 16 30
 
    * - Corner
+     - f0 σ/mean (%)
      - Offset \|mean\| + 3σ (mV)
      - Q σ/mean (%)
      - TC_eff \|mean\| + 3σ (ppm/C)
    * - tt
-     - 6.27
-     - 1.24
-     - 220.5
+     - 0.557
+     - 6.22
+     - 0.95
+     - 62.5
    * - ss_cold
-     - 6.41
-     - 1.32
-     - 275.7
+     - 0.579
+     - 6.38
+     - 1.02
+     - 97.1
    * - ff_hot
-     - 6.13
-     - 1.17
-     - 269.7
+     - 0.540
+     - 6.06
+     - 0.89
+     - 116.0
 
-Every corner meets the limits of the tt rows. The offset is higher than the
-4.73 mV of the vcm-referenced filter, because the pair's gate area was halved.
+f0 with its ±3σ spread is given below, from the nominal figures of section 3
+and the σ of each corner. The f0 range holds with ±3σ at every corner and
+temperature. The nominal window at tt does not: a −3σ part sits 0.35 % below
+194 kHz, and 0.55 % below with a 1 kΩ driver and 2.05 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - f0 ± 3σ (kHz)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - at 27 C
+     - 193.3 to 199.9
+     - 151.7 to 157.1
+     - 249.2 to 257.4
+   * - over -40 to 125 C
+     - 193.3 to 200.9
+     - 151.6 to 158.5
+     - 248.1 to 258.8
+   * - the 30 samples, over -40 to 125 C
+     - 194.1 to 200.5
+     - 152.1 to 157.5
+     - 250.1 to 258.2
 
 5. Start-up
 ===========
 
-The start-up bench ramps vdd from 0 in 10 µs and compares each bias current at
-30 µs with its value at 200 µs, and the 200 µs value with the running
-operating point. The figures are from the sign-off run of 2026-12-23 on the
-extracted core.
+The ``startup`` bench ramps vdd from 0 in 10 µs and compares each bias current
+30 µs after the ramp starts with the settled operating point, solved from
+nodesets in the running state, and the current at 200 µs with that operating
+point. The ``settle`` bench applies a 10 mV step on vin 30 µs after the ramp
+starts and the same step from the settled operating point, and compares the
+times at which vout crosses half of each step. The figures are from the
+sign-off run of 2026-12-24 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -681,29 +822,43 @@ extracted core.
      - ss_cold
      - ff_hot
    * - Worst bias error at 30 µs (%)
-     - 0.195
-     - 0.150
-     - 0.148
+     - 0.131
+     - 0.072
+     - 0.020
+   * - f0 at 30 µs against settled (%)
+     - −0.18
+     - −0.32
+     - +0.48
+   * - gm1's well forward bias at 30 µs / settled (mV)
+     - 236.8 / 231.7
+     - 238.7 / 220.1
+     - 14.4 / 6.5
    * - Start-up branch current at 200 µs (nA)
-     - 2.5 × 10⁻⁵
-     - 4.7 × 10⁻⁸
-     - 0.0045
+     - 2.6 × 10⁻⁵
+     - 4.9 × 10⁻⁸
+     - 0.0046
+   * - Pre-charge current at 170 to 190 µs (nA)
+     - 0.16
+     - 0.016
+     - 0.34
    * - Reference current at 200 µs, corner temperature (µA)
-     - 1.583
-     - 1.158
-     - 2.220
+     - 1.639
+     - 1.149
+     - 2.270
 
-The bias error at 30 µs is over a hundred times that of the second revision
-(0.0012 % at worst), and a fifth of the 1 % limit. The cause was not
-isolated. The switched start-up injects current until the reference passes
-about a third of its final value and then releases. The planted fault
-``no_startup``, which wires the injector off, fails the settling row at every
-corner.
+The switched start-up injects current until the reference passes about a
+third of its final value and then releases. The planted fault ``no_startup``,
+which wires the injector off, fails the settling row at every corner. Without
+the pre-charge, f0 read −0.53 % (tt) and −1.06 % (ss_cold) at 30 µs with the
+well at about 315 mV of forward bias (record Corner crossings, section 5, on
+the design before the bias chain was resized). When hot, the follower holds
+the wells below their junction level until release, and they recover with a
+time constant of about 10 µs, which reads as f0 about 0.5 % high at 30 µs.
 
 6. Supply
 =========
 
-The supply figures are given below (sign-off run of 2026-12-23, extracted
+The supply figures are given below (sign-off run of 2026-12-24, extracted
 core). The supply current is the average of the last 20 µs of the start-up
 transient. The line sensitivity is the change of f0 between 1.62 and 1.98 V
 against f0 at the corner's own supply, taken at the corner's own temperature
@@ -719,26 +874,25 @@ current excursion after a 50 mV supply step with a 100 ns edge.
      - ss_cold
      - ff_hot
    * - Supply current (µA)
-     - 14.37
-     - 10.40
-     - 20.29
+     - 15.21
+     - 10.81
+     - 21.12
    * - f0 line sensitivity (%/V)
-     - 0.24
-     - 0.40
-     - 0.21
+     - 0.23
+     - 0.19
+     - 0.03
    * - Tail current kick (%)
-     - 2.3
-     - 3.2
-     - 4.3
+     - 1.1
+     - 1.6
+     - 3.1
 
 7. Distortion
 =============
 
 The ``large`` bench drives a 200 mVpp sine at 20 kHz through the 1 kΩ source
 and reads THD of vout (harmonics 2 to 9) and the gain of the fundamental over
-the last of six periods with ngspice ``fourier``. THD now has a project row of
-−55 dBc at every corner. The figures are from the sign-off run of 2026-12-23 on
-the extracted core.
+the last of six periods with ngspice ``fourier``. The figures are from the
+sign-off run of 2026-12-24 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -749,19 +903,18 @@ the extracted core.
      - ss_cold
      - ff_hot
    * - THD at 200 mVpp, 20 kHz (dBc)
-     - −68.3
-     - −62.8
-     - −62.5
+     - −68.6
+     - −63.0
+     - −62.7
    * - Gain of the fundamental (dB)
-     - −0.076
-     - −0.091
-     - −0.069
+     - −0.075
+     - −0.094
+     - −0.063
 
-With gm2 and gm3 referenced to vcm, their pairs carried the signal's whole
-level (±100 mV at 200 mVpp), and THD was −42.7, −32.7 and −51.3 dBc on the
-extracted core of the second revision. Each pair now sees only the loop's
-error. The model carries the specification's THD stretch row at f0/10
-(section 12).
+Each pair sees only the loop's error, so what is left of the distortion comes
+from the pairs' common level, the load mirrors' output currents, and the
+nonlinear gate capacitance on vinf behind the pole's resistor. The model
+carries the specification's THD stretch row at f0/10 (section 12).
 
 8. Noise
 ========
@@ -771,7 +924,7 @@ point, with the kit's device noise models. It is referred to vout, with the
 input source as the noise input, and includes the thermal noise of the bench's
 1 kΩ source resistor (4.1 nV/√Hz at 27 C) and 5 kΩ vcm resistor. The figures
 come from ``signoff sim signoff/hopsack_biquad.toml noise --corner tt`` of
-2026-12-23 on the extracted core. The bench has no row, so the sign-off run
+2026-12-24 on the extracted core. The bench has no row, so the sign-off run
 does not run it, and it was not run at ss_cold or ff_hot for this revision.
 
 .. list-table::
@@ -781,26 +934,28 @@ does not run it, and it was not run at ss_cold or ff_hot for this revision.
    * - Figure
      - tt
    * - Output noise density at 1 kHz (nV/√Hz)
-     - 268
+     - 207
    * - Output noise density at 20 kHz (nV/√Hz)
-     - 102
+     - 90
    * - Output noise, 10 Hz to 200 kHz (µVrms)
-     - 48.8
+     - 45.1
 
-Flicker noise dominates at 1 kHz. The pole's resistor (about 52 kΩ) adds about
-29.5 nV/√Hz at the input, which the filter passes in its pass band. A schematic
-run at tt with that resistor made noiseless gave 46.9 µVrms against 48.4 µVrms,
-so the resistor contributes about 11.8 µVrms in quadrature (record Stop band
-and interferer, section 5). A 200 mVpp sine (70.7 mVrms) over the 48.8 µVrms
-of the extracted core gives about 63 dB of dynamic range at tt.
+Flicker noise dominates at 1 kHz. The pole's resistor (about 76 kΩ) adds about
+35.5 nV/√Hz at the input, which the filter passes in its pass band, and about
+14 µVrms in quadrature, scaled from the 11.8 µVrms of the 52 kΩ resistor
+measured in the third revision (record Stop band and interferer, section 5).
+The total fell from 48.8 µVrms in the third revision, and the cause was not
+analysed. A
+200 mVpp sine (70.7 mVrms) over 45.1 µVrms gives about 64 dB of dynamic range
+at tt.
 
 The estimate rests on the poly resistors making thermal noise in ngspice. A
-deck that held each of res_generic_po (w = 2 µm, l = 1219 µm), res_high_po
-(w = 0.69 µm, l = 34.6 µm) and res_high_po (w = 0.69 µm, l = 300 µm) alone, fed
-by a current source, was run once outside CI at -40, 27 and 125 C at each
-corner. Every resistor gave 4kTR within 1 ppm of its own operating-point
-resistance, so neither resistor is silent in ``.noise`` (record Thermal noise
-of the poly resistors). The pole's res_high_po is of the same kind.
+deck that held each of res_generic_po (w = 2 µm), res_high_po (w = 0.69 µm,
+short) and res_high_po (w = 0.69 µm, l = 300 µm) alone, fed by a current
+source, was run once outside CI at -40, 27 and 125 C at each corner. Every
+resistor gave 4kTR within 1 ppm of its own operating-point resistance, so
+neither resistor is silent in ``.noise`` (record Thermal noise of the poly
+resistors). The pole's res_high_po is of the same kind.
 
 9. Linear input range
 =====================
@@ -809,7 +964,7 @@ The linear input range was taken as the amplitude of a 20 kHz sine on vin at
 which THD of vout reaches −40 dBc (record Linear input range, section 1). That
 record was made on the vcm-referenced filter, where gm2 and gm3 carried the
 signal's level, and it does not describe this revision. It was not run again.
-With THD at 200 mVpp between −62.5 and −68.3 dBc at every corner (section 7),
+With THD at 200 mVpp between −62.7 and −68.6 dBc at every corner (section 7),
 the −40 dBc point lies well above 200 mVpp, but its value is not known.
 
 10. Output impedance
@@ -817,7 +972,7 @@ the −40 dBc point lies well above 200 mVpp, but its value is not known.
 
 The output impedance is \|vout\| for a 1 A AC current into vout with the input
 source at AC zero and the 2 pF load in place. The figures come from
-``signoff sim signoff/hopsack_biquad.toml zout --corner tt`` of 2026-12-23 on
+``signoff sim signoff/hopsack_biquad.toml zout --corner tt`` of 2026-12-24 on
 the extracted core. The bench has no row, so the sign-off run does not run it,
 and it was not run at ss_cold or ff_hot for this revision.
 
@@ -828,13 +983,13 @@ and it was not run at ss_cold or ff_hot for this revision.
    * - Frequency
      - tt (kΩ)
    * - 1 kHz
-     - 0.43
+     - 0.41
    * - 20 kHz
-     - 6.56
+     - 6.52
    * - 200 kHz
-     - 51.1
+     - 50.4
    * - 1 MHz
-     - 26.0
+     - 26.5
 
 In the pass band the loop holds vout, and the impedance rises with frequency
 like an inductance. Near f0 it peaks at about 1/gm3, and above f0 it falls with
@@ -850,8 +1005,8 @@ as the command line) and checked by the sign-off command (DRC in the kit's
 KLayout deck and Magic's rules, LVS with netgen, capacitance-only extraction).
 The three OTAs of the filter are three instances of the one drawn ``ota``. The
 cells are listed below, with the figures of ``signoff run signoff/ota.toml``
-and ``signoff run signoff/bias_mirror.toml`` of 2026-12-23, both of which ended
-``SIGNOFF PASS``.
+and ``signoff run signoff/bias_mirror.toml`` of 2026-12-24 (``.ci/run`` on a
+clean clone), both of which ended ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -864,31 +1019,34 @@ and ``signoff run signoff/bias_mirror.toml`` of 2026-12-23, both of which ended
      - LVS
      - Wiring capacitance
    * - ``ota``
-     - 2290 µm² (50.6 × 45.3 µm)
+     - 4567 µm² (76.3 × 59.9 µm)
      - pair 2 × 4 fingers of 8.2/1.06 in common centroid (ABBA over BAAB) in
-       a well of its own on the well port, seven tail units of 29.4/2.1 in a
-       row, interdigitated NMOS mirror, dummies with all terminals on one net,
-       n-well tie rings and a substrate guard ring
+       a well of its own on the well port, seven tail units of 42/3 in two
+       wells of four and three units, interdigitated NMOS mirror of 6/9,
+       dummies with all terminals on one net, n-well tie rings and a
+       substrate guard ring
      - 0 and 0 errors
      - match, 17 devices and 7 ports
-     - 235 fF
+     - 388 fF
    * - ``bias_mirror``
-     - 2609 µm² (53.0 × 49.3 µm)
-     - five replica tail units and six replica pair fingers drawn from the
-       OTA's units, the replica pair in a well of its own, sink, cascode and
-       cascode bias, the same rings
+     - 5380 µm² (85.8 × 62.7 µm)
+     - ten replica tail units in two wells of five and twelve replica pair
+       fingers drawn from the OTA's units, the replica pair in a well of its
+       own, the cascode and two rows of sink devices, the same rings
      - 0 and 0 errors
-     - match, 18 devices and 6 ports
-     - 218 fF
+     - match, 27 devices and 6 ports
+     - 504 fF
 
-Both cells grew from the second revision (1891 and 2136 µm²) with the larger
-tails and the separate pair well. The planted layout fault
-``ota_drain_contacts`` leaves out the contact column of one drain strip of the
-pair and fails LVS of ``ota``, and the ``ota`` run caught it.
+Both cells doubled in area from the third revision (2290 and 2609 µm²) with
+the larger tail and replica units, which are split into two wells each
+because a single well of 42 µm units left the middle of the row more than
+15 µm from its tap ring. The planted layout fault ``ota_drain_contacts``
+leaves out the contact column of one drain strip of the pair and fails LVS of
+``ota``, and the ``ota`` run caught it.
 
-The reference, ``well_bias``, ``input_pole``, the MIM arrays and the top level
-are not drawn yet. The MIM in all is 22 units of 1.25 pF (C1 14, C2 3 and the
-pole 5), and the pole's own parts take about 3088 µm² of MIM and a 0.69 × 110 µm
+The reference, ``well_bias``, ``well_charge``, ``input_pole``, the MIM arrays
+and the top level are not drawn yet. The MIM in all is 21 units of 1.25 pF
+(C1 15, C2 3 and the pole 3), and the pole's resistor is a 0.69 × 160 µm
 res_high_po body.
 
 .. figure:: ota_layout.png
@@ -905,26 +1063,27 @@ res_high_po body.
 =====================
 
 The model (``model/hopsack_biquad.sv``) is real-number SystemVerilog that runs
-in Icarus and Verilator. It carries the input pole as one RC state (vinf) and
-advances it with the two nodes of the loop by a fourth-order Runge-Kutta step
-of 10 ns,
+in Icarus and Verilator. It carries the input pole (vinf) and the two nodes of
+the loop as three states, advanced by a fourth-order Runge-Kutta step of
+10 ns. Their capacitances form one matrix, because the pair gates couple vinf
+to vout (Co) and to n1 (Cn),
 
-   tau · dv(vinf)/dt = vin − v(vinf)
+   (vin − v(vinf))/R = (Cf + Co + Cn)·dv(vinf)/dt − Cn·dv(n1)/dt − Co·dv(vout)/dt
 
-   C1 · dv(n1)/dt = T1(v(vinf) − vout − Vos1) − O1(v(n1) − Vo1)
+   T1(v(vinf) − vout − Vos1) − O1(v(n1) − Vo1) = (C1 + Cn)·dv(n1)/dt − Cn·dv(vinf)/dt
 
-   C2 · dv(vout)/dt = T2(v(n1) − v(vinf) − Vos2) + T3(v(vinf) − vout − Vos3) − O2(vout − Vo2) − O3(vout − Vo3)
+   T2(v(n1) − v(vinf) − Vos2) + T3(v(vinf) − vout − Vos3) − O2(vout − Vo2) − O3(vout − Vo3) = (C2 + Co)·dv(vout)/dt − Co·dv(vinf)/dt
 
 where Tk is the large-signal output current of OTA k against its differential
 input (a table of 601 points over ±0.3 V, interpolated by a cubic spline), Ok
 its output current against its own output voltage about Vok (a cubic with its
 output conductance and the square and cube terms of its load mirror), Vosk its
-offset, C1 and C2 the node capacitances and tau the pole's time constant. f0 is
-taken from the model's time response to a 1 mV sine at the −90° crossing of
-vout, Q as \|H(f0)\|/\|H(DC)\|, and THD over whole periods of a settled sine.
-Icarus and Verilator give the same figures to 12 digits. The model's own
-description (hopsack-biquad real-number model, sections 1 to 3) gives its
-parameter file and how to run it.
+offset, R the pole's resistor with the source, and Cf, C1 and C2 the node
+capacitances to ground. f0 is taken from the model's time response to a 1 mV
+sine at the −90° crossing of vout, Q as \|H(f0)\|/\|H(DC)\|, and THD over
+whole periods of a settled sine. Icarus and Verilator give the same figures to
+12 digits. The model's own description (hopsack-biquad real-number model,
+sections 1 to 3) gives its parameter file and how to run it.
 
 The ``model`` bench is a command bench (``benches/model.py``) that makes the
 parameters at each corner from block runs of the netlist under sign-off, so a
@@ -933,18 +1092,16 @@ runs the real bias chain, with its well bias, loaded by three OTAs wired at
 their inputs as in the filter, and records each OTA's output current against
 its input, against its output voltage and its offset. A second set of three
 OTAs is run on a pbias that is set at each temperature so that every tail
-carries its 27 C current (flat bias). The node capacitances come from an AC
-two-port of the transistor filter at its f0, with gm3's own transconductance
-taken out of the vout admittance (the design failure notes, section 18), and
-tau from the phase of vinf against the source at the same f0. The bench then
-runs the model on each parameter file and compares it with the transistor
-filter of the same run, whose THD comes from the deck of the ``large`` bench
-run at the corner.
+carries its 27 C current (flat bias). The capacitances, the couplings and the
+pole's resistor come from the nodal admittance of the transistor filter at its
+f0, found with a test current into each of vinf, n1 and vout, with gm3's own
+transconductance taken out of the vout admittance (design failure notes,
+sections 18 and 25). The bench then runs the model on each parameter file and
+compares it with the transistor filter of the same run, whose THD comes from
+the deck of the ``large`` bench run at the corner.
 
-The figures below come from ``signoff sim signoff/hopsack_biquad.toml model
---corner tt,ss_cold,ff_hot -j 3`` of 2026-12-23, with the model fed from the
-extracted core. The model rows of the sign-off run of the same day read the
-same.
+The figures below come from the model bench of the sign-off run of
+2026-12-24, with the model fed from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -955,63 +1112,62 @@ same.
      - ss_cold
      - ff_hot
    * - Worst \|model f0 / transistor f0 − 1\| (%), limit 2
-     - 0.51
-     - 0.47
-     - 0.56
+     - 1.38
+     - 1.28
+     - 1.51
    * - f0 at 27 C (kHz)
-     - 195.2
-     - 153.4
-     - 252.8
+     - 199.0
+     - 156.1
+     - 256.8
    * - Q at 27 C
-     - 0.705
-     - 0.695
-     - 0.716
+     - 0.686
+     - 0.675
+     - 0.698
    * - DC gain at 27 C (dB)
-     - −0.045
-     - −0.045
-     - −0.044
+     - −0.043
+     - −0.043
+     - −0.042
    * - Output offset at 27 C, no mismatch (mV)
-     - 1.22
-     - 1.27
-     - 1.17
+     - 1.15
+     - 1.20
+     - 1.10
    * - f0 TC_eff (ppm/C)
-     - 169
-     - 187
-     - 200
+     - 32
+     - 68
+     - 51
    * - f0 TC_eff with flat bias (ppm/C)
-     - 1680
-     - 1630
-     - 1737
+     - 1722
+     - 1669
+     - 1781
    * - THD at 200 mVpp, 20 kHz (dBc), stretch limit −46
-     - −72.2
-     - −68.8
-     - −64.9
+     - −73.0
+     - −67.2
+     - −65.8
    * - THD of the transistor filter, same run (dBc)
-     - −68.3
+     - −68.6
+     - −63.0
      - −62.7
-     - −62.5
    * - THD difference, model minus transistors (dB)
-     - −4.0
-     - −6.1
-     - −2.4
+     - −4.4
+     - −4.2
+     - −3.1
    * - OTA linear range, 1 % from linear, worst OTA (mV)
-     - 19.3
-     - 19.3
-     - 19.2
+     - 19.5
+     - 19.5
+     - 19.4
 
-The model's f0 lies 0.47 to 0.56 % above the transistors' and its Q about
-1.6 % below at tt. The lag of each OTA's transconductance, which the model's
-instantaneous tables cannot carry, is the larger part of both. The model meets
-the THD stretch row at every corner, but it reads 2.4 to 6.1 dB lower than the
-transistors. In the filter every OTA's differential input stays within a few
-millivolts, so what is left of the distortion comes from the pairs' common
-level and the load mirrors' output currents, which follow the signal. The
-model's tables are taken at one common level and carry only the output terms,
-so the model's THD is a lower bound on the transistors'.
+The model's f0 lies 1.3 to 1.5 % above the transistors' and its Q about 4 %
+below at tt. The lag of each OTA's transconductance, which the model's
+instantaneous tables cannot carry, is the larger part of both, and the 6/9 load
+mirror of this revision lags more than the former 4/6 (0.56 % in the third
+revision). The model meets the THD stretch row at every corner, but it reads
+3.1 to 4.4 dB lower than the transistors. Its tables are taken at one common
+level and carry only the output terms, and its gate couplings are linear, so
+the model's THD is a lower bound on the transistors'.
 
-The compensation holds the model's f0 within TC_eff of 169 to 200 ppm/C, while
-the same OTAs on a flat bias drift by 1630 to 1737 ppm/C, about nine to ten times as
-much. The plot below gives both, in percent of the 27 C value.
+The compensation holds the model's f0 within TC_eff of 32 to 68 ppm/C, while
+the same OTAs on a flat bias drift by 1669 to 1781 ppm/C, about 25 to 50 times
+as much. The plot below gives both, in percent of the 27 C value.
 
 .. figure:: model_f0_drift.png
 
@@ -1031,125 +1187,100 @@ The plots of this datasheet are made by ``doc/plots.py``, which ``make plots``
 runs on a sign-off run folder (``PLOTS_RUN``, by default
 ``build/signoff/hopsack_biquad``) after redrawing the layout pictures. Each
 plot names in its footer the run folder, the bench and the netlist source. The
-response and f0 plots were made from the sign-off run of 2026-12-23 by
-``doc/plots.py build/signoff/hopsack_biquad --plot NAME``. The drift plot of
-section 12 was made from the ``signoff sim`` folder of the ``model`` bench
-(``build/signoff/hopsack_biquad.sim.model``).
+response, f0 and drift plots were made from the sign-off run of 2026-12-24 by
+``doc/plots.py`` on the run folder of the clean clone that ``.ci/run`` used.
 
 14. Caveats
 ===========
 
-14.1 Thin f0 margins
---------------------
+14.1 The f0 window
+------------------
 
-Both f0 rows are met with little room on the extracted core. f0 at tt and 27 C
-is 194.36 kHz against the lower limit of 194 kHz (0.19 %), and f0 at ff_hot
-and -40 C is 259.88 kHz against the upper limit of 260 kHz (0.05 %). The two
-limits pull the nominal in opposite directions, so any change that moves f0 at
-the corners (a redrawn cell, more wiring on n1 or vout, a different pole) must
-be checked against both rows.
+f0_range's ceiling over f0_nominal's floor is 260 / 194 = 1.340. In this
+revision f0 at ff_hot and -40 C with a stiff driver and 2.00 pF (255.63 kHz)
+over f0 at tt and 27 C with a 1 kΩ driver and 2.05 pF (196.21 kHz) is 1.303,
+against about 1.34 in the third revision, so the nominal has about 2.8 % of
+window. It was placed at 196.6 kHz (bench conditions), 1.1 % above the floor
+at the 1 kΩ, 2.05 pF end and 1.7 % below the ceiling at the stiff end. Of the
+factors, the kit's passive corner (resistors and MIM capacitors low together,
+about ×1.29 at 27 C) is the largest, the bow at ff_hot is ×1.006, and the
+driver and load ends ×1.006.
 
-The kit moves its resistors and MIM capacitors together. At ff_hot the res-low
-corner raises the reference current and gm almost in proportion in weak
-inversion, and cap-low lowers the MIM capacitance by 11 % while the 2 pF load
-stays. With the 2 µm wide generic_po this gives about +30 % at 27 C (197.4 to
-255.8 kHz on the extracted core of the second revision), so a 194 kHz nominal
-reaches 194 × 255.8 / 197.4 = 251.4 kHz at 27 C, not the 261 kHz that earlier
-editions of this datasheet gave. The f0 range is therefore reachable, and it is
-now met. In this revision the nominal of 194.36 kHz becomes 251.52 kHz at
-ff_hot and 27 C, and the bow over temperature adds 3.3 % at -40 C.
-
-The corner crossings of section 14.2 leave less room still: at ss, 1.62 V and
--40 C with res and cap low, f0 reaches 261.4 kHz.
+With the mismatch spread of section 4, the f0 range holds at ±3σ at every
+corner, but a −3σ part at tt sits 0.35 % below the nominal window (0.55 %
+with the 1 kΩ, 2.05 pF end). The nominal cannot move up by that much without
+bringing +3σ at ff_hot (258.8 kHz) and the ss, 1.62 V, -40 C crossing with res
+and cap low (259.5 kHz at the stiff end) to the ceiling.
 
 14.2 Corner crossings
 ---------------------
 
-Each block's shortest bench was run once outside CI at the crossings that the
-specification's ranges allow, on 2026-12-23, with ``signoff sim
-runs/crossings/crossings.toml BENCH`` on the extracted core (``ota`` and
-``bias_mirror`` extracted, the rest schematic). The benches ref, ota, ac and
-startup ran at all four crossings, and headroom, large, levels, step and
-stopband at the two ss, 1.62 V, -40 C crossings, which are the cold headroom
-cases. A range runs over the swept temperatures. The results are given below.
+Each block's shortest bench was run once outside CI at seven crossings, on
+2026-12-24, with ``signoff sim runs/crossings/crossings.toml BENCH`` on the
+extracted core (``ota`` and ``bias_mirror`` extracted, the rest schematic).
+A range runs over the swept temperatures. The results are given below (record
+Corner crossings, section 6).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 17 19
+   :widths: 30 14 14 14 14 14
 
-   * - Figure
-     - ss, 1.62 V, -40 C, typical passives
-     - ff, 1.62 V, 125 C, typical passives
-     - ss, 1.62 V, -40 C, res and cap low
-     - ff, 1.98 V, 125 C, res and cap high
-   * - f0 (kHz)
-     - 194.8 to 200.4
-     - 193.7 to 198.9
-     - 252.7 to 261.4
-     - 152.0 to 156.9
-   * - TC_eff (ppm/C)
-     - 173.7
-     - 162.8
-     - 208.2
-     - 194.3
-   * - Q
-     - 0.717 to 0.721
-     - 0.717 to 0.720
-     - 0.731 to 0.734
-     - 0.705 to 0.709
-   * - Bias settling at 30 µs (%)
-     - 0.20
+   * - Crossing
+     - f0 (kHz)
+     - TC_eff (ppm/C)
+     - f0 at 30 µs (%)
+     - Tail change at 0.5 V (%)
+     - tc_ref (ppm/K)
+   * - ss, 1.62 V, -40 C
+     - 196.7 to 199.1
+     - 73.5
+     - −0.34
+     - 1.44
+     - 2095
+   * - ss, 1.98 V, -40 C
+     - 196.8 to 199.2
+     - 73.9
+     - −0.09
+     - 0.17
+     - 2095
+   * - ff, 1.62 V, 125 C
+     - 195.7 to 197.2
+     - 47.1
+     - +0.72
+     - 0.89
+     - 2174
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 251.6 to 258.5
+     - 164.0
+     - −0.38
+     - 1.70
+     - 2071
+   * - ff, 1.98 V, 125 C, res and cap high
+     - 152.2 to 156.0
+     - 147.5
+     - +0.50
+     - 0.16
+     - 2201
+   * - sf, 1.8 V
+     - 186.0 to 195.7
+     - 306.9
+     - −0.16
+     - 0.29
+     - 2393
+   * - fs, 1.8 V
+     - 197.8 to 204.3
+     - 198.5
+     - −0.12
      - 0.22
-     - 0.37
-     - 0.27
-   * - Supply current (µA)
-     - 12.05
-     - 17.38
-     - 14.05
-     - 15.17
-   * - Reference coefficient at 42.5 C (ppm/K)
-     - 2084
-     - 2090
-     - 2069
-     - 2100
-   * - Tail VSD at the 0.5 V input (mV)
-     - 104.8
-     - not run
-     - 98.4
-     - not run
-   * - Worst tail current change at 0.5 V (%)
-     - 1.55
-     - not run
-     - 1.81
-     - not run
-   * - Worst f0 change at 0.3 and 0.5 V (%)
-     - 1.06
-     - not run
-     - 1.29
-     - not run
-   * - THD at 200 mVpp, 20 kHz (dBc)
-     - −64.7
-     - not run
-     - −66.1
-     - not run
-   * - Step overshoot, 0.4 V base (%)
-     - 0.53
-     - not run
-     - 0.83
-     - not run
-   * - Largest \|H\|, 5 to 100 MHz (dB)
-     - −59.7 to −58.8
-     - not run
-     - −57.4 to −56.4
-     - not run
+     - 2002
 
-Every block starts and works at every crossing, and the reference runs at each
-of them. The OTA's open-loop gain stays within 44.8 to 47.0 dB. The tails hold
-their current at 0.5 V within the 2 % of the ``tail_hold`` row at both cold
-crossings, with 1.81 % at res and cap low the closest. f0 at ss, 1.62 V, -40 C
-with res and cap low reaches 261.4 kHz, above the 260 kHz of the f0 range. No
-locked corner pairs slow devices with low passives, so no row holds this case.
-It is listed here as a miss of the f0 range at that crossing.
+Every block starts and works at every crossing, f0 stays inside the f0 range
+(at most 259.5 kHz at the stiff driver end of the ss, 1.62 V, -40 C crossing
+with res and cap low), and TC_eff stays under the specification's 400 ppm/C.
+At sf and fs the cold branch follows the pfet against the nfet, so the
+reference's coefficient (2393 ppm/K at sf) and bend (−7.39 ppm/K² at sf,
+−3.22 at fs) leave the windows of the ``tc_ref`` and ``ref_bend`` rows, which
+hold them at the locked corners. These misses are listed in ``signoff/pending``.
 
 14.3 Well bias effects outside the kit's model
 ----------------------------------------------
@@ -1169,9 +1300,11 @@ forward bias above the figures of section 1.4. The cold clamp level rests on
 the bleed into the well being far above every leakage of the well node.
 
 The ``levels`` bench of the sign-off run prints the forward bias of gm1's pair
-as 220 to 236 mV at -40 and 27 C but about 7 mV at 125 C on the extracted core,
-against about 45 mV in the schematic well-current record at 125 C. The
-difference was not examined.
+at about 6 mV at 125 C on the extracted core, against about 45 mV in the
+schematic well-current record. The extracted pair has its real diffusion and
+its dummies on cs in the same n-well, so its source junctions are larger and
+carry the sink at a lower voltage. That explanation comes from the record's
+caveats and was not checked by a separate run.
 
 14.4 Untempered high_po head in the kit's model
 -----------------------------------------------
@@ -1182,7 +1315,7 @@ hide real drift, so the reference uses one long high_po segment whose head is
 a small part of the resistance. The ``ac_heads`` bench gives the head the
 body's coefficient, the likely behaviour of real silicon, and its project row
 holds TC_eff of f0 under 400 ppm/C. The figures below are from the sign-off run
-of 2026-12-23 on the extracted core.
+of 2026-12-24 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -1193,13 +1326,13 @@ of 2026-12-23 on the extracted core.
      - ss_cold
      - ff_hot
    * - kit's model, ``ac`` bench
-     - 170.5
-     - 183.1
-     - 201.4
+     - 32.1
+     - 58.1
+     - 59.0
    * - head drifting like the body, ``ac_heads`` bench
-     - 171.9
-     - 180.9
-     - 202.9
+     - 33.6
+     - 55.2
+     - 63.0
 
-The two differ by at most 2.2 ppm/C, so the missing coefficient of the head
-moves the drift little in this design.
+The two differ by at most 4.0 ppm/C, so the missing coefficient of the head
+moves the drift little in this design, whose high_po segment is 16 µm long.

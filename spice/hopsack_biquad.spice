@@ -27,6 +27,8 @@ xwbr   vdd vss pbias vinf wellr charge run  well_bias
 xwc    vdd vss pbias nbias vinf charge run  well_charge
 
 * C1, 15 units of 1.25 pF
+* One unit more than the ratio alone needs, because the pair gates couple vout
+* into vinf through the pole's resistor and raise Q.
 * MIM top plate on the signal, bottom plate on vss to keep its larger
 * parasitic off the integrating node.
 xc1_1  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85

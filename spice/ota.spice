@@ -10,7 +10,8 @@
 * Seven units of 42/3 (882 um2, about 21 nA/sq): weak inversion keeps the
 * tail saturated down to about 0.1 V. The unit has twice the area of the
 * third revision's 29.4/2.1 at the same W/L, which cuts the tails' share of
-* f0's spread by about 1.4. The bias mirror holds five units.
+* f0's spread by about 1.4. The bias mirror holds ten units fed with twice
+* the reference current.
 xtail1   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58
 xtail2   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58
 xtail3   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=12.18   as=12.18   pd=84.58   ps=84.58

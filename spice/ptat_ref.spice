@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Resistor mix
 * ------------------------------------------------------------------------------
-* Retune both lengths together to keep the output at 1.62 uA (tt, 27 C). More
+* Retune both lengths together to keep the output at 1.64 uA (tt, 27 C). More
 * high_po raises TC_ref. lgpo must stay above zero because the kit model rejects
 * l = 0. The mix leans on generic_po, whose res-low corner is the smaller one,
 * and the curvature branches bring the slope back.

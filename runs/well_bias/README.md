@@ -45,7 +45,7 @@ With vin held at 0.5 V the forward bias and the junction current move by less th
 
 ## 3. Pre-charge at start-up
 
-The wells are charged only by the bleed, so after a cold power-up they would take about 2 ms to reach the levels above. A shared `well_charge` block therefore holds all four wells, through the switches, at a copy of the clamp's level from the moment the bias chain runs until it releases them 3 to 10 µs later. The copy is sixteen devices of the clamp's geometry carrying one pfet copy of the tail bias, which is 12 to 18 sinks' worth over the corners, so it sits within about 10 mV of where a settled well's clamp passes the whole sink. Two followers drive the replica's own n-well and the wells. When hot, the wells sit above the copy on their own junctions, and the driver pulls them down with no more than its tail current, about 0.4 µA for the four, so their junctions bring them back within a few µs of release.
+The wells are charged only by the bleed, so after a cold power-up they would take about 2 ms to reach the levels above. A shared `well_charge` block therefore holds all four wells, through the switches, at a copy of the clamp's level from the moment the bias chain runs until it releases them 3 to 10 µs later. The copy is sixteen devices of the clamp's geometry carrying one pfet copy of the tail bias, which is 12 to 18 sinks' worth over the corners, so it sits within about 10 mV of where a settled well's clamp passes the whole sink. Two followers drive the replica's own n-well and the wells. When hot, the wells sit above the copy on their own junctions, and the driver pulls them down with no more than its tail current, about 0.4 µA for the four, and their junctions bring them back with a time constant of about 10 µs after release. In the fourth revision as built, gm1's well at ff_hot is still 8 mV short of settled 30 µs after the ramp starts (14.4 against 6.5 mV of forward bias, sign-off run of 2026-12-24), which reads as f0 0.48 % high.
 
 The table gives the forward bias of gm1's pair 30 µs after the start of the 10 µs supply ramp and once settled, from `benches/settle.sp` on the extracted core (`ota` and `bias_mirror` from their layouts), before and after the pre-charge.
 
