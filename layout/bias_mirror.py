@@ -4,9 +4,9 @@
 
 from kit import (
     Canvas, Tie, Unit, gate_bus, net_label, nm, reach_column, ring_around, ring_port, riser,
-    snap, square_port, strip_track, tail_islands, tap_ring, unit_row, via_stack,
+    snap, square_port, strip_track, tail_wells, tap_ring, unit_row, via_stack,
     GUARD_MARGIN, HEAD, NWELL_OVER_TAP, PAD_SIZE, PAIR_FINGER, PORT_SQUARE, RING_CLEARANCE,
-    SPINE, TAIL_UNIT, TAP, TRACK, WELL_GAP
+    SPINE, TAP, TRACK, WELL_GAP
 )
 
 REPLICA_GROUPS  = (5, 5)   # replica units in each well
@@ -47,16 +47,9 @@ def draw_bias_mirror():
     well_y = cascode.y1 + HEAD + TRACK + 1500
     row_y = well_y + well_edge + HEAD + TRACK
 
-    # tail replica, drawn as the ota tail in two wells for LU.3
-    tails, tail_rings = [], []
-    tail_x = TAP + GUARD_MARGIN + well_edge
-    for units in REPLICA_GROUPS:
-        row = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands(units, "csr"), "pmos",
-                       "bottom")
-        ring = ring_around(canvas, row.outline(), "n")
-        tails.append(row)
-        tail_rings.append(ring)
-        tail_x = ring.x1 + NWELL_OVER_TAP + WELL_GAP + well_edge
+    # tail replica, drawn as the ota tail in two wells
+    tails, tail_rings = tail_wells(canvas, TAP + GUARD_MARGIN + well_edge, row_y, REPLICA_GROUPS,
+                                   "csr")
     tail, tail_ring = tails[0], tail_rings[-1]
 
     # replica pair in a well of its own, dummies as in the ota pair

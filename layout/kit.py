@@ -497,6 +497,20 @@ def tail_islands(units, drain):
     return [nets, ["vdd", Tie("vdd"), "vdd"]]
 
 
+def tail_wells(canvas, x, y, groups, drain):
+    """Tail units in one n-well for each group, side by side from x, each with
+    its tie ring. A single well of wide units leaves the middle of the row
+    more than 15 um from its ring (LU.3). Returns the rows and the rings."""
+    rows, rings = [], []
+    for units in groups:
+        row = unit_row(canvas, TAIL_UNIT, x, y, tail_islands(units, drain), "pmos", "bottom")
+        ring = ring_around(canvas, row.outline(), "n")
+        rows.append(row)
+        rings.append(ring)
+        x = ring.x1 + NWELL_OVER_TAP + WELL_GAP + RING_CLEARANCE + TAP + NWELL_OVER_TAP
+    return rows, rings
+
+
 # ------------------------------------------------------------------------------
 # Cell spacing
 # ------------------------------------------------------------------------------

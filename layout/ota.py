@@ -4,9 +4,9 @@
 
 from kit import (
     Canvas, Tie, gate_bus, islands_width, merge_outlines, net_label, nm, ring_around,
-    ring_port, riser, snap, square_port, strip_track, tail_islands, tap_ring, unit_row,
+    ring_port, riser, snap, square_port, strip_track, tail_wells, tap_ring, unit_row,
     via_stack, GUARD_MARGIN, HEAD, LOAD_FINGER, NWELL_OVER_TAP, PAD_SIZE, PAIR_FINGER,
-    PORT_SQUARE, RING_CLEARANCE, SPINE, TAIL_UNIT, TAP, TRACK, WELL_GAP
+    PORT_SQUARE, RING_CLEARANCE, SPINE, TAP, TRACK, WELL_GAP
 )
 
 TAIL_GROUPS   = (4, 3)  # units in each tail well
@@ -47,18 +47,8 @@ def draw_ota():
     well_y = load_y + nm(LOAD_FINGER.width) + HEAD + TRACK + 1500
     row_y = well_y + well_edge + HEAD + TRACK
 
-    # tail row, heads down on the pbias bus and dummies tied to vdd
-    # The row is split into two wells, because one well of seven 42 um units
-    # leaves the middle of the row more than 15 um from its n-tap ring (LU.3).
-    tails, tail_rings = [], []
-    tail_x = TAP + GUARD_MARGIN + well_edge
-    for units in TAIL_GROUPS:
-        row = unit_row(canvas, TAIL_UNIT, tail_x, row_y, tail_islands(units, "cs"), "pmos",
-                       "bottom")
-        ring = ring_around(canvas, row.outline(), "n")
-        tails.append(row)
-        tail_rings.append(ring)
-        tail_x = ring.x1 + NWELL_OVER_TAP + WELL_GAP + well_edge
+    # tail row in two wells, heads down on the pbias bus and dummies tied to vdd
+    tails, tail_rings = tail_wells(canvas, TAP + GUARD_MARGIN + well_edge, row_y, TAIL_GROUPS, "cs")
     tail, tail_ring = tails[0], tail_rings[-1]
 
     # input pair, ABBA over BAAB with cs dummies on islands of their own
