@@ -16,6 +16,7 @@ let f0list = vector(9)
 let index  = 0
 let f0nom  = 0
 let qnom   = 0
+let failed = 0
 if $?response
   set wr_singlescale
   set wr_vecnames
@@ -51,6 +52,7 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
     echo "$qname = $&q"
     echo "dc_gain_db = $&gaindb"
   else
+    let const.failed = 1
     echo "f0_khz = failed"
   end
 
@@ -62,11 +64,16 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   let index = index + 1
 end
 
-* TC_eff over the whole span
-let span   = vecmax(f0list) - vecmin(f0list)
-let tcppm  = 1e6*span/(f0nom*165)
-let nomkhz = f0nom/1000
-echo "f0_tc_ppm = $&tcppm"
-echo "f0_nom_khz = $&nomkhz"
-echo "q_nom = $&qnom"
+* TC_eff over the whole span, only when every temperature was measured
+setplot const
+if failed = 0
+  let span   = vecmax(f0list) - vecmin(f0list)
+  let tcppm  = 1e6*span/(f0nom*165)
+  let nomkhz = f0nom/1000
+  echo "f0_tc_ppm = $&tcppm"
+  echo "f0_nom_khz = $&nomkhz"
+  echo "q_nom = $&qnom"
+else
+  echo "f0_tc_ppm = failed"
+end
 .endc
