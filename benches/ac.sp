@@ -4,11 +4,6 @@ ac response of hopsack_biquad over temperature
 * ==============================================================================
 
 .include benches/ac_fixture.inc
-
-.control
-set qname = q
-set response
-.endc
 .include benches/f0_sweep.inc
 
 .end

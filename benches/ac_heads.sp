@@ -11,7 +11,6 @@ ac response of hopsack_biquad with tempered resistor heads
 .csparam headtc2 = {tc2sky130_fd_pr__res_generic_pobody}
 
 .control
-set qname = q
 set heads
 .endc
 .include benches/f0_sweep.inc

@@ -24,11 +24,8 @@ cload   vout    0  2p
 * results live in the constant plot, so every analysis sees them
 setplot const
 let overshoot = vector(2)
-let f0ref     = 0
 let tailref   = vector(3)
-let f0worst   = 0
 let tailworst = 0
-let failed    = 0
 
 * ------------------------------------------------------------------------------
 * 10 mV steps from the 0.3 and 0.5 V bases, at the corner temperature
@@ -56,10 +53,12 @@ echo "overshoot_pct = $&overshootlow"
 echo "overshoot_pct = $&overshoothigh"
 
 * ------------------------------------------------------------------------------
-* f0, Q and tails at each held level and temperature
+* Responses and tails at each held level and temperature
 * ------------------------------------------------------------------------------
 * The 0.4 V level comes first at each temperature, so the others are read
 * against it.
+set wr_singlescale
+set wr_vecnames
 save v(vout) v(xdut.xgm1.cs) v(xdut.well1) @m.xsense1.msky130_fd_pr__pfet_01v8[id] @m.xsense2.msky130_fd_pr__pfet_01v8[id] @m.xsense3.msky130_fd_pr__pfet_01v8[id]
 foreach celsius -40 27 125
   option temp=$celsius
@@ -88,37 +87,14 @@ foreach celsius -40 27 125
     echo "tails at $level V, $celsius C: $&tail1 $&tail2 $&tail3 uA"
     echo "well_forward_mv = $&forward"
 
-    * f0 at -90 degrees, Q as |H(f0)|/|H(DC)|
+    * response for the post step's pole pair
     ac dec 100 100 10meg
-    let fcross = 0
-    meas ac fcross when vp(vout)=-1.5707963 cross=1
-    meas ac hdc    find vm(vout) at=100
-    meas ac hpeak  find vm(vout) at=fcross
-    if fcross > 0
-      let q = hpeak/hdc
-      echo "q_level = $&q"
-    else
-      let const.failed = 1
-    end
-
-    if $level = 0.4
-      let const.f0ref = fcross
-    else
-      let f0shift = 100*abs(fcross/const.f0ref - 1)
-      if f0shift > const.f0worst
-        let const.f0worst = f0shift
-      end
-    end
-    let fkhz = fcross/1000
-    echo "f0 at $level V, $celsius C: $&fkhz kHz"
+    wrdata level_{$celsius}_{$level}.txt real(v(vout)) imag(v(vout))
   end
 end
 
 setplot const
-if failed = 0
-  echo "f0_level_pct = $&f0worst"
-  echo "tail_hold_pct = $&tailworst"
-end
+echo "tail_hold_pct = $&tailworst"
 .endc
 
 .end

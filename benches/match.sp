@@ -5,20 +5,14 @@ mismatch sample of hopsack_biquad
 
 .include benches/ac_fixture.inc
 
-.control
 * offset at the corner temperature
+.control
 op
 let offset = 1000*(v(vout) - v(vin))
 echo "offset_mv = $&offset"
-set qname = q_sweep
 .endc
 
-* the sample's own f0 drift
+* the sample's own responses, read by the post step
 .include benches/f0_sweep.inc
-
-* Q at 27 C from the sweep, since mismatch rows run at the typical corner alone
-.control
-echo "q = $&qnom"
-.endc
 
 .end

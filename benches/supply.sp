@@ -9,25 +9,23 @@ supply sensitivity of hopsack_biquad
 .csparam vnominal = {vdd}
 
 .control
-setplot const
-let f0list = vector(3)
-let index  = 0
+set wr_singlescale
+set wr_vecnames
 save v(vout)
 
-* f0 at both supply ends and at the corner's own
-foreach supply 1.62 1.98 $&vnominal
-  alter vdd dc = $supply
-  ac dec 1000 20k 2meg
-  let fcross = -1
-  meas ac fcross when vp(vout)=-1.5707963 cross=1
-  let f0list[index] = fcross
-  let index = index + 1
-end
-
-setplot const
-if vecmin(f0list) > 0
-  let line = 100*abs(f0list[1] - f0list[0])/(f0list[2]*0.36)
-  echo "f0_line_pct_per_v = $&line"
+* responses at 1.62 V, 1.98 V and the corner's own supply, for the post step
+foreach end 1 2 3
+  if $end = 1
+    alter vdd dc = 1.62
+  end
+  if $end = 2
+    alter vdd dc = 1.98
+  end
+  if $end = 3
+    alter vdd dc = $&vnominal
+  end
+  ac dec 100 100 10meg
+  wrdata supply_{$end}.txt real(v(vout)) imag(v(vout))
 end
 
 * 50 mV step toward 1.8 V at 20 us

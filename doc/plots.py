@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -24,6 +25,12 @@ DPI          = 100
 F0_LIMITS    = (140, 260)
 
 MODEL_COLUMNS = ("temperature", "transistor f0", "model f0", "model f0 flat bias", "model Q", "transistor Q")
+
+# f0 is read off the pole pair by the benches' own measurement
+POLE_PAIR = Path(__file__).resolve().parent.parent / "benches" / "pole_pair.py"
+_spec = importlib.util.spec_from_file_location("pole_pair", POLE_PAIR)
+pole_pair = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(pole_pair)
 
 
 class PlotError(Exception):
@@ -67,39 +74,25 @@ def common_source(folders):
 def read_response(folder, celsius):
     path = folder / f"response_{celsius}.txt"
     if not path.is_file():
-        raise PlotError(f"no {path.name} in {folder} (the ac bench writes it with the variable response set)")
+        raise PlotError(f"no {path.name} in {folder} (the ac bench writes it)")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise PlotError(f"{path} is not a table of numbers: {error}") from None
-    if data.shape[1] != 3 or data.shape[0] < 10:
-        raise PlotError(f"{path} must hold frequency, magnitude and phase on at least 10 lines")
-    return data[:, 0], data[:, 1], data[:, 2]
+        frequency, response = pole_pair.read_response(path)
+    except pole_pair.PolePairError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if frequency.size < 10:
+        raise PlotError(f"{path} holds fewer than 10 frequencies")
+    return frequency, response
 
 
 def read_f0(folder):
-    log = folder / "run.log"
-    if not log.is_file():
-        raise PlotError(f"no run.log in {folder}")
-    celsius = None
-    points = {}
-    for line in log.read_text().splitlines():
-        analysis = re.match(r"Doing analysis at TEMP = (\S+)", line)
-        if analysis:
-            celsius = float(analysis.group(1))
-            continue
-        figure = re.match(r"f0_khz = (\S+)$", line.strip())
-        if figure:
-            if celsius is None:
-                raise PlotError(f"{log} prints f0_khz before any analysis temperature")
-            try:
-                points[celsius] = float(figure.group(1))
-            except ValueError:
-                raise PlotError(f"{log} prints an f0_khz that is not a number: {figure.group(1)}") from None
-    if sorted(points) != [float(t) for t in TEMPERATURES]:
-        raise PlotError(f"{log} gives f0 at {sorted(points)} C, not at the nine temperatures of the sweep")
-    temperatures = np.array(sorted(points))
-    return temperatures, np.array([points[t] for t in temperatures])
+    f0 = []
+    for celsius in TEMPERATURES:
+        frequency, response = read_response(folder, celsius)
+        try:
+            f0.append(pole_pair.pole_pair(frequency, response).f0_hz / 1e3)
+        except pole_pair.PolePairError as error:
+            raise PlotError(f"{folder} at {celsius} C: {error}") from None
+    return np.array(TEMPERATURES, dtype=float), np.array(f0)
 
 
 def read_model(run, corner):
@@ -155,8 +148,8 @@ def plot_response(run, out):
     curves = {corner: read_response(folder, NOMINAL_C) for corner, folder in folders.items()}
 
     figure, axes = new_figure()
-    for corner, (frequency, magnitude, _) in curves.items():
-        axes.semilogx(frequency, 20 * np.log10(magnitude), color=COLOURS[corner], label=corner)
+    for corner, (frequency, response) in curves.items():
+        axes.semilogx(frequency, 20 * np.log10(np.abs(response)), color=COLOURS[corner], label=corner)
     axes.set_xlim(1e3, 1e7)
     axes.set_ylim(-80, 5)
     axes.set_xlabel("frequency (Hz)")
@@ -179,7 +172,7 @@ def plot_f0_temperature(run, out):
     axes.set_xlim(-45, 130)
     axes.set_ylim(120, 280)
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("f0 (kHz)")
+    axes.set_ylabel("f0 of the pole pair (kHz)")
     axes.set_title("f0 over temperature, dotted lines at the f0 range limits")
     axes.legend(loc="center", bbox_to_anchor=(0.5, 0.7), ncol=3)
     save(figure, out / "f0_temperature.png", run, "ac", source)

@@ -25,26 +25,21 @@ def known_f0(celsius):
     return 200.0 + 0.001 * (celsius - 27) ** 2
 
 
-def ac_log(temperatures):
-    lines = []
-    for celsius in temperatures:
-        lines.append(f"Doing analysis at TEMP = {celsius:.6f} and TNOM = 27.000000")
-        lines.append(f"fcross              =  {1000 * known_f0(celsius):e}")
-        lines.append(f"f0_khz = {known_f0(celsius):g}")
-        lines.append("q = 0.71")
-    return "\n".join(lines) + "\n"
+def write_response(folder, celsius, f0_khz):
+    frequency = np.logspace(2, 7, 301)
+    s = 1j * frequency / (1e3 * f0_khz)
+    response = 0.995 / (s * s + s / 0.71 + 1)
+    with open(folder / f"response_{celsius}.txt", "w") as table:
+        table.write(" frequency real(v(vout)) imag(v(vout))\n")
+        np.savetxt(table, np.column_stack([frequency, response.real, response.imag]))
 
 
 def write_ac(run, corner, cells=EXTRACTED, temperatures=plots.TEMPERATURES):
     folder = run / "spec" / "ac" / corner
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text(cells)
-    (folder / "run.log").write_text(ac_log(temperatures))
-    frequency = np.logspace(2, 7, 50)
-    magnitude = 1 / np.abs(1 - (frequency / 2e5) ** 2 + 1j * frequency / 2e5 / 0.707)
-    with open(folder / f"response_{plots.NOMINAL_C}.txt", "w") as table:
-        table.write(" frequency vm(vout) vp(vout)\n")
-        np.savetxt(table, np.column_stack([frequency, magnitude, -np.arctan(frequency / 2e5)]))
+    for celsius in temperatures:
+        write_response(folder, celsius, known_f0(celsius))
     return folder
 
 
@@ -73,15 +68,17 @@ def test_f0_is_paired_with_its_temperature(tmp_path):
 
 def test_missing_temperature_fails(tmp_path):
     folder = write_ac(tmp_path, "tt", temperatures=plots.TEMPERATURES[:-1])
-    with pytest.raises(plots.PlotError, match="nine temperatures"):
+    with pytest.raises(plots.PlotError, match="response_125.txt"):
         plots.read_f0(folder)
 
 
-def test_garbled_f0_fails(tmp_path):
+def test_garbled_response_fails(tmp_path):
     folder = write_ac(tmp_path, "tt")
-    log = folder / "run.log"
-    log.write_text(log.read_text().replace(f"f0_khz = {known_f0(0):g}", "f0_khz = failed"))
-    with pytest.raises(plots.PlotError, match="not a number"):
+    path = folder / "response_0.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].split()[0] + " failed 0"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(plots.PlotError, match="does not parse"):
         plots.read_f0(folder)
 
 
