@@ -14,8 +14,9 @@ module hopsack_biquad_tb;
     localparam int  DC_BLOCK        = 1000;
     localparam int  DC_BLOCKS_MAX   = 500;
     localparam real DC_SETTLED_V    = 1e-12;
-    localparam int  WINDOW_PERIODS  = 4;
-    localparam int  SEARCH_MAX      = 30;
+    localparam real DIFFERENCE_V    = 1e-6;
+    localparam int  ROOT_ITERATIONS = 200;
+    localparam real ROOT_TOLERANCE  = 1e-15;
     localparam real LOWEST_HZ       = 100.0;
     localparam real HIGHEST_HZ      = 1e6;
     localparam real LINEAR_ERROR    = 0.01;
@@ -88,109 +89,113 @@ module hopsack_biquad_tb;
     endtask
 
     // --------------------------------------------------------------------------
-    // Small-signal gain at one frequency
+    // Pole pair
     // --------------------------------------------------------------------------
-    // Each frequency puts WINDOW_PERIODS periods into a whole number of steps,
-    // so the search runs on the grid f = WINDOW_PERIODS / (steps * STEP_S).
+    // The Jacobian of the node slopes is taken by central differences about
+    // the rest point. Its characteristic cubic s^3 + a2 s^2 + a1 s + a0 has one
+    // real root when the pair is complex, and dividing that root out leaves
+    // s^2 + b1 s + b0, with b0 = w0^2 and b1 = w0 / Q.
 
-    function automatic real grid_frequency(int steps);
-        return WINDOW_PERIODS / (steps * STEP_S);
-    endfunction
+    // characteristic cubic of the 3x3 Jacobian
+    task automatic linearise(input real v_in, output real a2, output real a1, output real a0);
+        real point [3];
+        real upper [3];
+        real lower [3];
+        real above [3];
+        real below [3];
+        real slope [3][3];
 
-    function automatic int grid_steps(real frequency);
-        if (!(frequency >= LOWEST_HZ && frequency <= HIGHEST_HZ))
-            fail($sformatf("f0 search left %g to %g Hz at %g Hz",
-                           LOWEST_HZ, HIGHEST_HZ, frequency));
-        return $rtoi(WINDOW_PERIODS / (frequency * STEP_S) + 0.5);
-    endfunction
-
-    // one window to settle, one to correlate
-    task automatic measure_gain(input int steps, input real rest,
-                                output real gain, output real phase_deg);
-        real theta, drive, sample;
-        real in_re, in_im, out_re, out_im;
-
-        in_re  = 0.0;
-        in_im  = 0.0;
-        out_re = 0.0;
-        out_im = 0.0;
-        for (int k = 0; k < 2 * steps; k++) begin
-            theta = 2.0 * PI * ((WINDOW_PERIODS * (k % steps)) % steps) / steps;
-            drive = SMALL_V * $sin(theta);
-            step(rest + drive, sample);
-            if (k >= steps) begin
-                in_re  += drive * $cos(theta);
-                in_im  -= drive * $sin(theta);
-                out_re += (sample - vcm) * $cos(theta);
-                out_im -= (sample - vcm) * $sin(theta);
+        point[0] = vinf;
+        point[1] = n1;
+        point[2] = vout;
+        for (int column = 0; column < 3; column++) begin
+            for (int node = 0; node < 3; node++) begin
+                upper[node] = point[node];
+                lower[node] = point[node];
             end
+            upper[column] = point[column] + DIFFERENCE_V;
+            lower[column] = point[column] - DIFFERENCE_V;
+            dut.node_slopes(upper[0], upper[1], upper[2], v_in, above[0], above[1], above[2]);
+            dut.node_slopes(lower[0], lower[1], lower[2], v_in, below[0], below[1], below[2]);
+            for (int row = 0; row < 3; row++)
+                slope[row][column] = (above[row] - below[row]) / (upper[column] - lower[column]);
         end
 
-        gain      = magnitude(out_re, out_im) / magnitude(in_re, in_im);
-        phase_deg = $atan2(out_im * in_re - out_re * in_im,
-                           out_re * in_re + out_im * in_im) * 180.0 / PI;
-
-        // a low-pass lags, so a lead past 90 degrees is a lag past 180
-        if (phase_deg > 90.0)
-            phase_deg -= 360.0;
+        a2 = -(slope[0][0] + slope[1][1] + slope[2][2]);
+        a1 = slope[0][0] * slope[1][1] - slope[0][1] * slope[1][0]
+           + slope[0][0] * slope[2][2] - slope[0][2] * slope[2][0]
+           + slope[1][1] * slope[2][2] - slope[1][2] * slope[2][1];
+        a0 = -(slope[0][0] * (slope[1][1] * slope[2][2] - slope[1][2] * slope[2][1])
+             - slope[0][1] * (slope[1][0] * slope[2][2] - slope[1][2] * slope[2][0])
+             + slope[0][2] * (slope[1][0] * slope[2][1] - slope[1][1] * slope[2][0]));
     endtask
 
-    // --------------------------------------------------------------------------
-    // f0 search
-    // --------------------------------------------------------------------------
-    // Secant on phase + 90 degrees until it lands on the last grid point. That
-    // point's neighbour on the crossing's side is then measured, and f0 and
-    // |H(f0)| are interpolated between the two.
+    // Newton steps, with bisection whenever a step leaves the bracket or does
+    // not halve, so that a root close to the pair still converges.
+    task automatic real_root(input real a2, input real a1, input real a0, output real root);
+        real bound, low, high, value, rising, next, last_step;
 
-    task automatic find_f0(input real f_start, input real rest,
-                           output real f0, output real gain_f0);
-        int  n_a, n_b, n_c;
-        real f_a, f_b, f_c;
-        real y_a, y_b, y_c, gain_a, gain_b, gain_c, phase;
+        bound = absolute(a2);
+        if ($sqrt(absolute(a1)) > bound)
+            bound = $sqrt(absolute(a1));
+        if ($pow(absolute(a0), 1.0 / 3.0) > bound)
+            bound = $pow(absolute(a0), 1.0 / 3.0);
+        bound = 2.5 * bound;
+        if (!(bound > 0.0 && bound < 1e300))
+            fail($sformatf("the characteristic cubic s^3 + %g s^2 + %g s + %g has no usable root",
+                           a2, a1, a0));
 
-        n_a = grid_steps(f_start);
-        n_b = grid_steps(1.05 * f_start);
-        if (n_b == n_a)
-            n_b = n_a - 1;
-        measure_gain(n_a, rest, gain_a, phase);
-        y_a = phase + 90.0;
-        measure_gain(n_b, rest, gain_b, phase);
-        y_b = phase + 90.0;
-
-        for (int iteration = 0; iteration < SEARCH_MAX; iteration++) begin
-            f_a = grid_frequency(n_a);
-            f_b = grid_frequency(n_b);
-            if (y_b == y_a)
-                fail("phase does not move with frequency in the f0 search");
-            f_c = f_b - y_b * (f_b - f_a) / (y_b - y_a);
-            n_c = grid_steps(f_c);
-
-            if (n_c == n_b) begin
-                n_c = (f_c > f_b) ? n_b - 1 : n_b + 1;
-                if (n_c == n_a) begin
-                    y_c    = y_a;
-                    gain_c = gain_a;
-                end else begin
-                    measure_gain(n_c, rest, gain_c, phase);
-                    y_c = phase + 90.0;
-                end
-                f_c = grid_frequency(n_c);
-                if (y_c == y_b)
-                    fail("phase does not move with frequency in the f0 search");
-                f0      = f_b - y_b * (f_c - f_b) / (y_c - y_b);
-                gain_f0 = gain_b + (gain_c - gain_b) * (f0 - f_b) / (f_c - f_b);
+        low       = -bound;
+        high      = bound;
+        root      = 0.0;
+        last_step = 2.0 * bound;
+        for (int iteration = 0; iteration < ROOT_ITERATIONS; iteration++) begin
+            value  = ((root + a2) * root + a1) * root + a0;
+            rising = (3.0 * root + 2.0 * a2) * root + a1;
+            if (value == 0.0)
                 return;
-            end
+            if (value < 0.0)
+                low = root;
+            else
+                high = root;
 
-            measure_gain(n_c, rest, gain_c, phase);
-            n_a    = n_b;
-            y_a    = y_b;
-            gain_a = gain_b;
-            n_b    = n_c;
-            y_b    = phase + 90.0;
-            gain_b = gain_c;
+            next = (rising != 0.0) ? root - value / rising : low;
+            if (!(next > low && next < high) || absolute(next - root) > 0.5 * last_step)
+                next = 0.5 * (low + high);
+            last_step = absolute(next - root);
+            root      = next;
+            if (last_step <= ROOT_TOLERANCE * absolute(root)
+                    || high - low <= ROOT_TOLERANCE * absolute(root))
+                return;
         end
-        fail($sformatf("f0 search does not converge in %0d steps", SEARCH_MAX));
+        fail($sformatf("the real root of the characteristic cubic does not converge in %0d steps",
+                       ROOT_ITERATIONS));
+    endtask
+
+    task automatic pole_pair(input real v_in, output real f0, output real q);
+        real a2, a1, a0, root, b1, b0;
+
+        linearise(v_in, a2, a1, a0);
+        real_root(a2, a1, a0, root);
+
+        // Divide from the constant term when the real pole lies above w0, and
+        // from the leading term when below, to avoid cancellation in either.
+        if (root * root * absolute(root) > absolute(a0)) begin
+            b0 = -a0 / root;
+            b1 = (b0 - a1) / root;
+        end else begin
+            b1 = a2 + root;
+            b0 = a1 + root * b1;
+        end
+        if (!(b1 * b1 < 4.0 * b0))
+            fail($sformatf("the linearised model has no complex pole pair (%g, s^2 + %g s + %g)",
+                           root, b1, b0));
+        if (!(root < 0.0 && b1 > 0.0))
+            fail($sformatf("the linearised model is not stable (%g, s^2 + %g s + %g)",
+                           root, b1, b0));
+
+        f0 = $sqrt(b0) / (2.0 * PI);
+        q  = $sqrt(b0) / b1;
     endtask
 
     // --------------------------------------------------------------------------
@@ -303,7 +308,7 @@ module hopsack_biquad_tb;
     initial begin
         real thd_freq, thd_amp, thd_dbc;
         real range_v, worst_v;
-        real f_start, f0, gain_f0;
+        real f0, q;
         real high, low, rest, gain_dc;
         int  worst_ota;
         bit  run_thd;
@@ -342,18 +347,14 @@ module hopsack_biquad_tb;
         if (!(gain_dc > 0.0))
             fail($sformatf("DC gain of %g is not positive", gain_dc));
 
-        // f0 and Q
-        f_start = $sqrt(dut.ota_slope(0, 0.0) * dut.ota_slope(1, 0.0) / (dut.c1_f * dut.c2_f))
-                / (2.0 * PI);
-        if (!(f_start > 0.0))
-            fail("gm1 and gm2 give no starting frequency for the f0 search");
-        find_f0(f_start, vcm, f0, gain_f0);
+        // f0 and Q at the rest point
+        pole_pair(vcm, f0, q);
 
         if (run_thd)
             measure_thd(thd_freq, thd_amp, thd_dbc);
 
         $display("f0_khz = %.12g", f0 / 1e3);
-        $display("q = %.12g", gain_f0 / gain_dc);
+        $display("q = %.12g", q);
         $display("dc_gain_db = %.12g", 20.0 * $log10(gain_dc));
         $display("offset_mv = %.12g", (rest - vcm) * 1e3);
         $display("linear_range_mv = %.12g", worst_v * 1e3);

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 from scipy.interpolate import CubicSpline
-from scipy.optimize import brentq
+from scipy.optimize import brentq, fsolve
 
 ROOT        = Path(__file__).resolve().parents[1]
 CASES       = Path(__file__).parent / "cases" / "model"
@@ -35,6 +35,9 @@ VCM         = 0.4
 # Both simulators gave every printed digit (12 significant) alike on the
 # realistic file, so the tolerance only allows for a change of compiler.
 AGREEMENT   = 1e-9
+
+# linear tables, where the pair has a closed form
+EXACT       = 1e-8
 
 # tanh(x) falls 1 % below x here
 TANH_LIMIT  = brentq(lambda x: 1.0 - math.tanh(x) / x - 0.01, 0.01, 1.0)
@@ -157,21 +160,31 @@ def transfer(s, gms, gouts, c1, c2, tau, couple_out=0.0, couple_n1=0.0):
     return np.linalg.solve(matrix, source)[..., 2, 0]
 
 
-# f0 where the phase crosses -90 degrees, Q as |H(f0)|/|H(0)|
-def linear_response(gms, gouts, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0):
-    def phase(frequency):
-        return np.angle(transfer(2j * math.pi * frequency, gms, gouts, c1, c2, tau,
-                                 couple_out, couple_n1))
+def pair_of(poles):
+    pairs = [pole for pole in poles if pole.imag > 0.0]
+    assert len(pairs) == 1, f"no single complex pole pair in {poles}"
+    pole = pairs[0]
+    assert pole.real < 0.0, f"the pair {pole} is not damped"
+    return abs(pole) / (2.0 * math.pi), abs(pole) / (-2.0 * pole.real)
 
-    # the first crossing on an unwrapped sweep, then a root between its points
-    sweep = np.logspace(2, 7, 20001)
-    unwrapped = np.unwrap(phase(sweep))
-    index = int(np.argmax(unwrapped < -math.pi / 2))
-    assert index > 0, "no -90 degree crossing from 100 Hz to 10 MHz"
-    f0 = brentq(lambda f: phase(f) + math.pi / 2, sweep[index - 1], sweep[index], xtol=1e-9, rtol=1e-14)
+
+# The nodal matrix is G + s C, so the poles are the eigenvalues of -C^-1 G.
+def linear_response(gms, gouts, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0):
+    conductance = nodal_matrix(0.0, gms, gouts, c1, c2, tau, couple_out, couple_n1).real
+    capacitance = nodal_matrix(1.0, gms, gouts, c1, c2, tau, couple_out, couple_n1).real - conductance
+    f0, q = pair_of(np.linalg.eigvals(-np.linalg.solve(capacitance, conductance)))
     gain = transfer(0.0, gms, gouts, c1, c2, tau, couple_out, couple_n1).real
-    q = abs(transfer(2j * math.pi * f0, gms, gouts, c1, c2, tau, couple_out, couple_n1)) / gain
     return f0, q, gain
+
+
+# Without coupling the pair is the root of (C1 s + g1)(C2 s + G) + gm1 gm2.
+def closed_form_pair(gms, gouts, c1=C1, c2=C2):
+    gm1, gm2, gm3 = gms
+    g1, g2, g3 = gouts
+    total = gm3 + g2 + g3
+    constant = gm1 * gm2 + g1 * total
+    return (math.sqrt(constant / (c1 * c2)) / (2.0 * math.pi),
+            math.sqrt(constant * c1 * c2) / (c1 * total + c2 * g1))
 
 
 def linear_rest(gms, otas, vin=VCM):
@@ -188,8 +201,51 @@ def linear_rest(gms, otas, vin=VCM):
 
 
 # ------------------------------------------------------------------------------
-# Independent integration for THD
+# Independent linearisation and integration
 # ------------------------------------------------------------------------------
+
+def reference_pair(otas, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0, vin=VCM):
+    capacitance = np.array([
+        [tau / POLE_R + couple_out + couple_n1, -couple_n1, -couple_out],
+        [-couple_n1, c1 + couple_n1, 0.0],
+        [-couple_out, 0.0, c2 + couple_out],
+    ])
+    splines = [CubicSpline(ota.grid(), ota.curve(ota.grid()), bc_type="natural") for ota in otas]
+
+    def table(k, vid, order=0):
+        assert otas[k].grid()[0] < vid < otas[k].grid()[-1], "rest point outside a table"
+        return float(splines[k](vid, order))
+
+    def output(k, delta, order=0):
+        ota = otas[k]
+        if order == 0:
+            return ota.gout * delta + ota.square * delta ** 2 + ota.cube * delta ** 3
+        return ota.gout + 2.0 * ota.square * delta + 3.0 * ota.cube * delta ** 2
+
+    first, second, third = otas
+
+    # vinf rests on vin, so only n1 and vout are solved for
+    def currents(state):
+        n1, vout = state
+        return [table(0, vin - vout - first.vos) - output(0, n1 - first.vout),
+                table(1, n1 - vin - second.vos) - output(1, vout - second.vout)
+                + table(2, vin - vout - third.vos) - output(2, vout - third.vout)]
+
+    n1, vout = fsolve(currents, [VCM, VCM], xtol=1e-13)
+    assert np.max(np.abs(currents([n1, vout]))) < 1e-15, "no rest point"
+    slope1 = table(0, vin - vout - first.vos, 1)
+    slope2 = table(1, n1 - vin - second.vos, 1)
+    slope3 = table(2, vin - vout - third.vos, 1)
+
+    # rows are the currents into vinf, n1 and vout, columns their voltages
+    jacobian = np.array([
+        [-1.0 / POLE_R, 0.0, 0.0],
+        [slope1, -output(0, n1 - first.vout, 1), -slope1],
+        [slope3 - slope2, slope2, -slope3 - output(1, vout - second.vout, 1)
+         - output(2, vout - third.vout, 1)],
+    ])
+    return pair_of(np.linalg.eigvals(np.linalg.solve(capacitance, jacobian)))
+
 
 def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, tau=TAU, couple_out=0.0,
                   couple_n1=0.0, periods=8):
@@ -270,12 +326,30 @@ def error_lines(result):
 # Known answer
 # ------------------------------------------------------------------------------
 
-def test_reference_formula_without_the_pole_is_the_plain_biquad():
-    f0, q, gain = linear_response((GM, GM, GM), (0.0, 0.0, 0.0), tau=1e-15)
+def test_reference_pair_without_coupling_is_the_closed_form():
+    gms = (1.1 * GM, 0.9 * GM, 1.05 * GM)
+    gouts = (0.3e-6, 0.1e-6, 0.2e-6)
+    for tau in (TAU, 2 * TAU, 5 * TAU):
+        f0, q, _ = linear_response(gms, gouts, tau=tau)
+        assert (f0, q) == pytest.approx(closed_form_pair(gms, gouts), rel=1e-9)
 
-    assert f0 == pytest.approx(GM / (2.0 * math.pi * math.sqrt(C1 * C2)), rel=1e-8)
-    assert q == pytest.approx(math.sqrt(C2 / C1), rel=1e-8)
+    f0, q, gain = linear_response((GM, GM, GM), (0.0, 0.0, 0.0))
+    assert f0 == pytest.approx(200.32038e3, rel=1e-7)
+    assert q == pytest.approx(math.sqrt(0.5), rel=1e-9)
     assert gain == pytest.approx(1.0, rel=1e-12)
+
+
+def test_reference_pair_zeroes_the_nodal_determinant():
+    gms = (1.1 * GM, 0.9 * GM, 1.05 * GM)
+    gouts = (0.3e-6, 0.1e-6, 0.2e-6)
+    args = (gms, gouts, 17.5e-12, 6.07e-12, 3.5e-7, 0.3e-12, 0.1e-12)
+    f0, q, _ = linear_response(*args)
+    omega = 2.0 * math.pi * f0
+    pole = omega * complex(-1.0 / (2.0 * q), math.sqrt(1.0 - 1.0 / (4.0 * q * q)))
+
+    at_pole = abs(np.linalg.det(nodal_matrix(pole, *args)))
+    nearby = abs(np.linalg.det(nodal_matrix(1.01 * pole, *args)))
+    assert at_pole < 1e-7 * nearby
 
 
 def test_nodal_solution_without_coupling_is_the_closed_form():
@@ -290,18 +364,28 @@ def test_nodal_solution_without_coupling_is_the_closed_form():
         assert transfer(s, gms, gouts, C1, C2, TAU) == pytest.approx(closed, rel=1e-10)
 
 
-# Doubling the pole moves f0 by 15 % and Q by 1.5 % in the first case.
+# Swapping C1 and C2 doubles Q. Without coupling the input pole does not move
+# the pair, so the third and fourth cases give the first one's figures,
+# although the third's -90 degree point lies 15 % lower. The fourth puts the
+# real pole below the pair, where the cubic is divided from the other end.
 @pytest.mark.parametrize("simulator", SIMULATORS)
-@pytest.mark.parametrize("c1, c2, tau", [(20e-12, 10e-12, TAU), (10e-12, 20e-12, TAU),
-                                         (20e-12, 10e-12, 2 * TAU), (17.5e-12, 6.07e-12, 3.53e-7)])
-def test_ideal_otas_give_the_known_f0_and_q(tmp_path, simulator, c1, c2, tau):
+@pytest.mark.parametrize("c1, c2, tau, f0_khz, q", [
+    (20e-12, 10e-12, TAU, 200.32038, 0.70710678),
+    (10e-12, 20e-12, TAU, 200.32038, 1.41421356),
+    (20e-12, 10e-12, 2 * TAU, 200.32038, 0.70710678),
+    (20e-12, 10e-12, 15 * TAU, 200.32038, 0.70710678),
+    (17.5e-12, 6.07e-12, 3.53e-7, 274.86963, 0.58894579),
+])
+def test_ideal_otas_give_the_known_f0_and_q(tmp_path, simulator, c1, c2, tau, f0_khz, q):
     params = write_parameters(tmp_path / "ideal.txt", [Ota(linear(GM))] * 3, c1, c2, tau)
-    f0, q, _ = linear_response((GM, GM, GM), (0.0, 0.0, 0.0), c1, c2, tau)
+    closed_f0, closed_q = closed_form_pair((GM, GM, GM), (0.0, 0.0, 0.0), c1, c2)
 
     values = figures(run_model(simulator, params))
 
-    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-5)
-    assert values["q"] == pytest.approx(q, rel=1e-5)
+    assert closed_f0 / 1e3 == pytest.approx(f0_khz, rel=1e-7)
+    assert closed_q == pytest.approx(q, rel=1e-7)
+    assert values["f0_khz"] == pytest.approx(closed_f0 / 1e3, rel=EXACT)
+    assert values["q"] == pytest.approx(closed_q, rel=EXACT)
     assert values["dc_gain_db"] == pytest.approx(0.0, abs=1e-6)
     assert values["offset_mv"] == pytest.approx(0.0, abs=1e-6)
 
@@ -316,13 +400,34 @@ def test_gate_coupling_follows_the_nodal_solution(tmp_path, simulator, couple_ou
     params = write_parameters(tmp_path / "coupled.txt", [Ota(linear(GM))] * 3, c1, c2, tau,
                               couple_out, couple_n1)
     f0, q, _ = linear_response((GM, GM, GM), (0.0, 0.0, 0.0), c1, c2, tau, couple_out, couple_n1)
+    swapped_f0, swapped_q, _ = linear_response((GM, GM, GM), (0.0, 0.0, 0.0), c1, c2, tau,
+                                               couple_n1, couple_out)
     uncoupled_f0, uncoupled_q, _ = linear_response((GM, GM, GM), (0.0, 0.0, 0.0), c1, c2, tau)
 
     values = figures(run_model(simulator, params))
 
-    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-5)
-    assert values["q"] == pytest.approx(q, rel=1e-5)
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=EXACT)
+    assert values["q"] == pytest.approx(q, rel=EXACT)
     assert abs(q / uncoupled_q - 1) > 1e-3
+    assert abs(f0 / swapped_f0 - 1) > 1e-3
+
+
+# The reference linearises the tanh tables, offsets and output terms with the
+# spline's own derivative at a rest point found by fsolve, where the model takes
+# central differences about its settled state.
+@pytest.mark.parametrize("simulator", SIMULATORS)
+@pytest.mark.parametrize("couple_out, couple_n1", [(0.0, 0.0), (0.2e-12, 0.08e-12)])
+def test_realistic_otas_follow_an_independent_linearisation(tmp_path, simulator, couple_out, couple_n1):
+    otas = realistic_otas()
+    otas[0].vos, otas[1].vos, otas[2].vos = 3e-3, -4e-3, 2.5e-3
+    params = write_parameters(tmp_path / "linearised.txt", otas, couple_out=couple_out,
+                              couple_n1=couple_n1)
+    f0, q = reference_pair(otas, couple_out=couple_out, couple_n1=couple_n1)
+
+    values = figures(run_model(simulator, params))
+
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-7)
+    assert values["q"] == pytest.approx(q, rel=1e-7)
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
@@ -342,7 +447,8 @@ def test_thd_with_coupling_matches_an_independent_integration(tmp_path, simulato
 # Unequal OTAs
 # ------------------------------------------------------------------------------
 
-# The last two cases leave the gm3 - gm2 term in the numerator, with either sign.
+# The last two cases leave the gm3 - gm2 term in the numerator, with either
+# sign. That term moves the zeros and leaves the pair.
 @pytest.mark.parametrize("simulator", SIMULATORS)
 @pytest.mark.parametrize("scales, gouts", [
     ((1.1, 0.9, 1.0), (0.3e-6, 0.1e-6, 0.2e-6)),
@@ -358,8 +464,9 @@ def test_unequal_otas_follow_the_linear_formulas(tmp_path, simulator, scales, go
 
     values = figures(run_model(simulator, params))
 
-    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-5)
-    assert values["q"] == pytest.approx(q, rel=1e-5)
+    assert (f0, q) == pytest.approx(closed_form_pair(gms, gouts), rel=1e-9)
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=EXACT)
+    assert values["q"] == pytest.approx(q, rel=EXACT)
     assert values["dc_gain_db"] == pytest.approx(20.0 * math.log10(gain), abs=1e-5)
 
 
@@ -376,8 +483,8 @@ def test_worst_linear_range_is_named_wherever_it_sits(tmp_path, simulator, narro
 
     assert values["linear_range_ota"] == NAMES[narrowest]
     assert values["linear_range_mv"] == pytest.approx(TANH_LIMIT * 0.05 * 1e3, rel=1e-3)
-    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-3)
-    assert values["q"] == pytest.approx(q, rel=1e-3)
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-6)
+    assert values["q"] == pytest.approx(q, rel=1e-6)
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
@@ -522,6 +629,17 @@ def test_missing_file_stops_the_run(tmp_path, simulator):
     assert error_lines(result) and "cannot open" in error_lines(result)[0]
 
 
+# Q of 0.25 splits the pair into two real poles
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_overdamped_filter_stops_the_run(simulator):
+    result = run_model(simulator, CASES / "overdamped.txt")
+
+    assert result.returncode != 0
+    errors = error_lines(result)
+    assert errors and "no complex pole pair" in errors[0], result.stdout
+    assert "f0_khz" not in result.stdout and "q =" not in result.stdout
+
+
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_run_without_a_file_stops(simulator):
     result = subprocess.run([str(SIMULATORS[simulator])], cwd=ROOT, capture_output=True,
@@ -534,10 +652,10 @@ def test_run_without_a_file_stops(simulator):
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_unbroken_case_file_runs(simulator):
     values = figures(run_model(simulator, CASES / "valid.txt"))
-    f0, q, _ = linear_response((GM, GM, GM), (0.0, 0.0, 0.0))
+    f0, q = closed_form_pair((GM, GM, GM), (0.0, 0.0, 0.0))
 
-    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-5)
-    assert values["q"] == pytest.approx(q, rel=1e-5)
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=EXACT)
+    assert values["q"] == pytest.approx(q, rel=EXACT)
     assert values["linear_range_mv"] == pytest.approx(300.0 / 0.99, rel=1e-6)
 
 
@@ -555,3 +673,4 @@ def test_icarus_and_verilator_agree(tmp_path):
     for name, value in icarus.items():
         if name != "linear_range_ota":
             assert verilator[name] == pytest.approx(value, rel=AGREEMENT, abs=1e-12), name
+
