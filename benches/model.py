@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import csv
+import importlib.util
 import math
 import os
 import re
@@ -31,6 +32,7 @@ LEVEL_STEP   = 0.01
 LEVEL_POINTS = 21
 FLAT_MATCH   = 5e-4
 HIGH_FREQ_HZ = 10e6
+EXTRACT_SPAN = 0.15
 OTAS         = ("gm1", "gm2", "gm3")
 SETS         = ("comp", "flat")
 
@@ -38,6 +40,7 @@ OTA_DECK     = Path("benches/model_ota.sp")
 FILTER_DECK  = Path("benches/model_filter.sp")
 LARGE_DECK   = Path("benches/large.sp")
 MODEL        = Path("build/model/verilator/Vhopsack_biquad_tb")
+POLE_PAIR    = Path(__file__).resolve().parent / "pole_pair.py"
 
 NGSPICE_TIMEOUT_S = 300
 MODEL_TIMEOUT_S   = 120
@@ -49,6 +52,12 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 class BenchError(Exception):
     pass
+
+
+# pole pair fit of the transistor responses, shared with the f0 benches
+_spec = importlib.util.spec_from_file_location("pole_pair", POLE_PAIR)
+pole_pair = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(pole_pair)
 
 
 def note(text):
@@ -235,15 +244,30 @@ def ac_at(response, frequency):
 # Transistor filter
 # ------------------------------------------------------------------------------
 
+def transistor_pair(path):
+    try:
+        frequency, response = pole_pair.read_response(path)
+    except pole_pair.PolePairError as error:
+        raise BenchError(str(error))
+    try:
+        return pole_pair.pole_pair(frequency, response)
+    except pole_pair.PolePairError as error:
+        raise BenchError(f"{path.name}: {error}")
+
+
 def filter_figures(run_dir, text):
     filters = {int(row[0]): row[1:] for row in echoed(text, "filter")}
-    if sorted(filters) != sorted(TEMPERATURES) or any(len(row) != 2 for row in filters.values()):
-        raise BenchError(f"model_filter.sp printed f0 and Q for {sorted(filters)}")
+    if sorted(filters) != sorted(TEMPERATURES) or any(len(row) != 1 for row in filters.values()):
+        raise BenchError(f"model_filter.sp printed the extraction frequency for {sorted(filters)}")
     result = {}
     for celsius in TEMPERATURES:
-        f0, q = filters[celsius]
-        entry = {"f0": f0, "q": q}
-        for band, label in ((1, "near"), (2, "high")):
+        pair = transistor_pair(run_dir / f"response_{celsius}.txt")
+        extraction = filters[celsius][0]
+        if not abs(extraction / pair.f0_hz - 1) <= EXTRACT_SPAN:
+            raise BenchError(f"the extraction frequency {extraction / 1e3:.4g} kHz at {celsius} C lies more "
+                             f"than {EXTRACT_SPAN * 100:g} % from the pole pair's {pair.f0_hz / 1e3:.4g} kHz")
+        entry = {"f0": pair.f0_hz, "q": pair.q}
+        for band, label in ((1, "extraction"), (2, "high")):
             # column N of Z: vinf, n1 and vout for a test current into node N
             rows = [table_file(run_dir / f"column_{celsius}_{band}_{node}.txt", 7) for node in (0, 1, 2)]
             if any(row.shape[0] != 1 for row in rows) or len({row[0, 0] for row in rows}) != 1:
@@ -251,8 +275,10 @@ def filter_figures(run_dir, text):
             impedance = np.array([[complex(rows[column][0, 1 + 2 * node], rows[column][0, 2 + 2 * node])
                                    for column in range(3)] for node in range(3)])
             entry[label] = {"frequency": rows[0][0, 0], "y": np.linalg.inv(impedance)}
-        if abs(entry["near"]["frequency"] / f0 - 1) > 1e-4 or abs(entry["high"]["frequency"] / HIGH_FREQ_HZ - 1) > 1e-9:
-            raise BenchError(f"impedance columns at {celsius} C are not at f0 and {HIGH_FREQ_HZ:g} Hz")
+        if abs(entry["extraction"]["frequency"] / extraction - 1) > 1e-4 or \
+                abs(entry["high"]["frequency"] / HIGH_FREQ_HZ - 1) > 1e-9:
+            raise BenchError(f"impedance columns at {celsius} C are not at the extraction frequency "
+                             f"and {HIGH_FREQ_HZ:g} Hz")
         result[celsius] = entry
     return result
 
@@ -271,14 +297,13 @@ def capacitances(entry, gm3, celsius):
     # to the other two, so the vinf row of Y gives both couplings, and its real
     # part gives the pole's resistor with the source's 1 kohm. gm3 is wired from
     # vout to vout, so Y22 also holds its own transconductance, whose excess
-    # phase reads as a negative capacitance near f0. The model's
-    # transconductances are instantaneous, so that term is taken out with gm3's
-    # AC transconductance from the block run. Left in, it puts the model's f0
-    # about 1.3 % above the transistors' at tt.
-    near = entry["near"]
-    omega = 2 * math.pi * near["frequency"]
-    y = near["y"]
-    y3 = ac_at(gm3["ac"], near["frequency"])
+    # phase reads as a negative capacitance. The model's transconductances are
+    # instantaneous, so that term is taken out with gm3's AC transconductance
+    # from the block run, at the same extraction frequency.
+    extraction = entry["extraction"]
+    omega = 2 * math.pi * extraction["frequency"]
+    y = extraction["y"]
+    y3 = ac_at(gm3["ac"], extraction["frequency"])
     couple_out = -y[0, 2].imag / omega
     couple_n1 = -y[0, 1].imag / omega
     result = {
@@ -289,6 +314,7 @@ def capacitances(entry, gm3, celsius):
         "c1": y[1, 1].imag / omega - couple_n1,
         "c2": (y[2, 2].imag - y3.imag) / omega - couple_out,
         "c2_y22": y[2, 2].imag / omega,
+        "extraction": extraction["frequency"],
     }
     for name in ("pole_r", "pole_c", "c1", "c2"):
         if not result[name] > 0:
@@ -373,6 +399,10 @@ def run_model(path, thd):
     return values
 
 
+def worst_error_pct(model, transistor):
+    return 100 * max(abs(model[celsius] / transistor[celsius] - 1) for celsius in TEMPERATURES)
+
+
 def tc_ppm(f0):
     values = [f0[celsius] for celsius in TEMPERATURES]
     return 1e6 * (max(values) - min(values)) / (f0[NOMINAL_C] * TC_SPAN_C)
@@ -421,7 +451,7 @@ def main():
     f0_transistor = {celsius: transistor[celsius]["f0"] / 1e3 for celsius in TEMPERATURES}
     thd_model = model["comp"][corner_temperature]["thd_dbc"]
     figures = [
-        ("f0_error_pct", 100 * max(abs(f0_model[c] / f0_transistor[c] - 1) for c in TEMPERATURES)),
+        ("f0_error_pct", worst_error_pct(f0_model, f0_transistor)),
         ("f0_nom_khz", f0_model[NOMINAL_C]),
         ("q_nom", model["comp"][NOMINAL_C]["q"]),
         ("dc_gain_db", model["comp"][NOMINAL_C]["dc_gain_db"]),
@@ -445,15 +475,15 @@ def main():
                              f"{transistor[celsius]['q']:.6f}"])
     with open(run_dir / "model_parameters.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        header = ["temperature_c", "c1_pf", "c2_pf", "c2_y22_pf", "c1_10mhz_pf", "c2_10mhz_pf",
-                  "pole_kohm", "pole_pf", "couple_out_pf", "couple_n1_pf"]
+        header = ["temperature_c", "extraction_khz", "c1_pf", "c2_pf", "c2_y22_pf", "c1_10mhz_pf",
+                  "c2_10mhz_pf", "pole_kohm", "pole_pf", "couple_out_pf", "couple_n1_pf"]
         for tag in SETS:
             for name in OTAS:
                 header += [f"{tag}_{name}_gm_us", f"{tag}_{name}_gout_ns", f"{tag}_{name}_vos_mv"]
         writer.writerow(header)
         for celsius in TEMPERATURES:
-            row = [celsius] + [f"{caps[celsius][key] * 1e12:.5f}"
-                               for key in ("c1", "c2", "c2_y22", "c1_high", "c2_high")]
+            row = [celsius, f"{caps[celsius]['extraction'] / 1e3:.4f}"]
+            row += [f"{caps[celsius][key] * 1e12:.5f}" for key in ("c1", "c2", "c2_y22", "c1_high", "c2_high")]
             row += [f"{caps[celsius]['pole_r'] / 1e3:.4f}"]
             row += [f"{caps[celsius][key] * 1e12:.5f}" for key in ("pole_c", "couple_out", "couple_n1")]
             for tag in SETS:

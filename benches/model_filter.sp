@@ -1,12 +1,13 @@
 transistor filter figures for the behavioural model
 * ==============================================================================
-* model_filter.sp  f0, Q and node capacitances of the filter
+* model_filter.sp  responses and node admittances of the filter
 * ==============================================================================
 * Completed by benches/model.py, which puts the kit header and the cells in
-* front of this deck. It echoes f0 and Q, and writes column_T_B_N.txt, the
-* voltages of vinf, n1 and vout for a test current into node N (0 for vinf,
-* 1 for n1, 2 for vout) at temperature T, near f0 (B = 1) and at 10 MHz
-* (B = 2), with the source at AC ground behind its 1 kohm.
+* front of this deck and fits the pole pair of each response_T.txt. The deck
+* echoes the extraction frequency at each temperature T and writes
+* column_T_B_N.txt, the voltages of vinf, n1 and vout for a test current into
+* node N (0 for vinf, 1 for n1, 2 for vout), at the extraction frequency
+* (B = 1) and at 10 MHz (B = 2), with the source at AC ground behind its 1 kohm.
 
 .include benches/ac_fixture.inc
 
@@ -42,21 +43,24 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   end
   destroy all
 
-  * f0 at -90 degrees and Q, read as benches/f0_sweep.inc reads them
+  * response for the pole pair
   alter @vsig[acmag] = 1
   alter @iinj0[acmag] = 0
   alter @iinj1[acmag] = 0
   alter @iinj2[acmag] = 0
   ac dec 100 100 10meg
-  meas ac fcross when vp(vout)=-1.5707963 cross=1
-  meas ac hdc    find vm(vout) at=100
-  meas ac hpeak  find vm(vout) at=fcross
-  let q = hpeak / hdc
-  echo "filter $celsius $&fcross $&q"
-  let const.fcap = fcross
+  wrdata response_{$celsius}.txt real(v(vout)) imag(v(vout))
+
+  * The extraction frequency is the -90 degree point of vout against vinf,
+  * which leaves the input pole out and so lies near the pair's f0. vout
+  * against vin crosses -90 degrees far below it.
+  let shift = cph(v(vout)) - cph(v(xdut.vinf))
+  meas ac fext when shift=-1.5707963 cross=1
+  echo "filter $celsius $&fext"
+  let const.fcap = fext
   destroy all
 
-  * impedance columns with the input at AC ground, near f0 and at 10 MHz
+  * impedance columns with the input at AC ground, at fext and at 10 MHz
   alter @vsig[acmag] = 0
   foreach fsel 1 2
     if $fsel = 1

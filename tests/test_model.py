@@ -2,6 +2,7 @@
 # test_model.py  real-number model in Icarus and Verilator
 # ==============================================================================
 
+import importlib.util
 import math
 import re
 import subprocess
@@ -17,6 +18,7 @@ from scipy.optimize import brentq, fsolve
 
 ROOT        = Path(__file__).resolve().parents[1]
 CASES       = Path(__file__).parent / "cases" / "model"
+BENCH       = ROOT / "benches" / "model.py"
 SIMULATORS  = {
     "icarus":    ROOT / "build" / "model" / "icarus" / "hopsack_biquad.vvp",
     "verilator": ROOT / "build" / "model" / "verilator" / "Vhopsack_biquad_tb",
@@ -674,3 +676,138 @@ def test_icarus_and_verilator_agree(tmp_path):
         if name != "linear_range_ota":
             assert verilator[name] == pytest.approx(value, rel=AGREEMENT, abs=1e-12), name
 
+
+# ------------------------------------------------------------------------------
+# Model bench
+# ------------------------------------------------------------------------------
+
+SWEEP       = np.logspace(2, 7, 501)
+PAIR_F0     = 285e3
+PAIR_Q      = 0.584
+INPUT_POLE  = 490e3
+
+
+@pytest.fixture(scope="module")
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def pair_f0(celsius):
+    return PAIR_F0 * (1 + 1e-4 * (celsius - 27))
+
+
+def third_order(frequency, f0, q=PAIR_Q, pole=INPUT_POLE):
+    s = 1j * frequency / f0
+    return 1.0 / ((s * s + s / q + 1.0) * (1.0 + 1j * frequency / pole))
+
+
+def write_rows(path, header, rows):
+    with open(path, "w") as table:
+        table.write(header + "\n")
+        np.savetxt(table, rows, fmt="%.15e")
+
+
+# The files and echoed lines of model_filter.sp, with impedance columns from
+# the nodal matrix of the coupled linear filter.
+def write_filter_run(folder, bench, ratio=0.95, response=third_order):
+    lines = []
+    for celsius in bench.TEMPERATURES:
+        f0 = pair_f0(celsius)
+        values = response(SWEEP, f0)
+        write_rows(folder / f"response_{celsius}.txt", " frequency real(v(vout)) imag(v(vout))",
+                   np.column_stack([SWEEP, values.real, values.imag]))
+        extraction = float(f"{ratio * f0:.6g}")
+        lines.append(f"filter {celsius} {extraction:.6g}")
+        for band, frequency in ((1, extraction), (2, bench.HIGH_FREQ_HZ)):
+            impedance = np.linalg.inv(nodal_matrix(2j * math.pi * frequency, (GM, GM, GM), (0.0, 0.0, 0.0),
+                                                   C1, C2, TAU, 0.2e-12, 0.1e-12))
+            for node in range(3):
+                column = impedance[:, node]
+                row = [frequency] + [part for value in column for part in (value.real, value.imag)]
+                write_rows(folder / f"column_{celsius}_{band}_{node}.txt",
+                           " frequency v(xdut.vinf) v(xdut.n1) v(vout)", np.array([row]))
+    return "\n".join(lines + ["done"]) + "\n"
+
+
+def minus_90_point(frequency, response):
+    phase = np.unwrap(np.angle(response))
+    return frequency[np.argmax(phase < -math.pi / 2)]
+
+
+def test_bench_reads_the_transistor_pair(tmp_path, bench):
+    text = write_filter_run(tmp_path, bench)
+
+    result = bench.filter_figures(tmp_path, text)
+
+    assert minus_90_point(SWEEP, third_order(SWEEP, PAIR_F0)) < 0.75 * PAIR_F0
+    for celsius in bench.TEMPERATURES:
+        assert result[celsius]["f0"] == pytest.approx(pair_f0(celsius), rel=1e-4)
+        assert result[celsius]["q"] == pytest.approx(PAIR_Q, rel=1e-4)
+        assert result[celsius]["extraction"]["frequency"] == pytest.approx(0.95 * pair_f0(celsius), rel=1e-5)
+        assert result[celsius]["high"]["frequency"] == bench.HIGH_FREQ_HZ
+
+
+@pytest.mark.parametrize("ratio", [0.86, 1.14])
+def test_extraction_within_the_span_is_taken(tmp_path, bench, ratio):
+    bench.filter_figures(tmp_path, write_filter_run(tmp_path, bench, ratio))
+
+
+@pytest.mark.parametrize("ratio", [0.84, 1.16])
+def test_extraction_far_from_the_pair_fails(tmp_path, bench, ratio):
+    text = write_filter_run(tmp_path, bench, ratio)
+
+    with pytest.raises(bench.BenchError, match="extraction frequency .* at -40 C lies more than 15 %"):
+        bench.filter_figures(tmp_path, text)
+
+
+def test_missing_response_fails(tmp_path, bench):
+    text = write_filter_run(tmp_path, bench)
+    (tmp_path / "response_125.txt").unlink()
+
+    with pytest.raises(bench.BenchError, match="response_125.txt was not written"):
+        bench.filter_figures(tmp_path, text)
+
+
+def test_garbled_response_fails(tmp_path, bench):
+    text = write_filter_run(tmp_path, bench)
+    (tmp_path / "response_45.txt").write_text((CASES / "garbled_response.txt").read_text())
+
+    with pytest.raises(bench.BenchError, match="response_45.txt line 62 holds 2 fields"):
+        bench.filter_figures(tmp_path, text)
+
+
+def test_response_without_a_pair_fails(tmp_path, bench):
+    text = write_filter_run(tmp_path, bench, response=lambda frequency, f0: 1.0 / (1.0 + 1j * frequency / f0))
+
+    with pytest.raises(bench.BenchError, match="response_-40.txt: the fit holds no complex pole pair"):
+        bench.filter_figures(tmp_path, text)
+
+
+def test_echoed_line_with_two_numbers_fails(tmp_path, bench):
+    text = write_filter_run(tmp_path, bench).replace("filter 27 ", "filter 27 0.584 ")
+
+    with pytest.raises(bench.BenchError, match="printed the extraction frequency"):
+        bench.filter_figures(tmp_path, text)
+
+
+# 1.5 % high at -40 C and 1.9 % low at 125 C, then the other way round
+@pytest.mark.parametrize("cold, hot", [(1.015, 0.981), (0.981, 1.015)])
+def test_worst_model_error_in_both_orders(bench, cold, hot):
+    transistor = {celsius: 285.0 for celsius in bench.TEMPERATURES}
+    model = dict(transistor)
+    model[-40] = 285.0 * cold
+    model[125] = 285.0 * hot
+
+    assert bench.worst_error_pct(model, transistor) == pytest.approx(1.9, rel=1e-9)
+
+
+def test_bench_without_its_environment_exits_non_zero():
+    result = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), str(BENCH)], cwd=ROOT,
+                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"},
+                            timeout=RUN_LIMIT_S)
+
+    assert result.returncode == 1
+    assert "FAILED, missing environment" in result.stderr
