@@ -16,8 +16,9 @@ TEMPERATURES  = (-40, -20, 0, 27, 45, 65, 85, 105, 125)
 NOMINAL_C     = 27
 TC_SPAN_C     = 165.0
 
-# The fit runs from the sweep's start to ten times the nominal f0. Above that
-# the response sits 40 dB down, where the pairs' gate feedthrough shapes it.
+# The fit runs from the sweep's start to ten times the specified 200 kHz.
+# Above that the response sits 40 dB down, where the pairs' gate feedthrough
+# shapes it.
 BAND_LOW_HZ   = 100.0
 BAND_HIGH_HZ  = 2e6
 MIN_POINTS    = 40
@@ -209,8 +210,9 @@ def line_pct_per_v(f0_low, f0_high, f0_own):
 # figures as name = value.
 
 def _pair(folder, name):
+    frequency, response = read_response(folder / name)
     try:
-        return pole_pair(*read_response(folder / name))
+        return pole_pair(frequency, response)
     except PolePairError as error:
         raise PolePairError(f"{name}: {error}")
 

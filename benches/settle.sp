@@ -33,6 +33,7 @@ let settled = vector(4)
 let delay   = vector(2)
 let bias    = vector(2)
 let valid   = 1
+let residual = 0
 
 save v(vout) v(xdut.nbias) v(xdut.pbias) v(xdut.xgm1.cs) v(xdut.xgm2.cs) v(xdut.xgm3.cs) v(xdut.xbias.csr) v(xdut.well1) v(xdut.well2) v(xdut.well3) v(xdut.wellr)
 
@@ -58,18 +59,36 @@ meas tran pbias_early find v(xdut.pbias) at=30u
 let const.bias[0] = nbias_early
 let const.bias[1] = pbias_early
 
-* Half of the step, from the level before it and the level 12 us after it.
+* Half of the step, read on the step alone. At ss_cold the bias chain runs
+* only from about 18 us, and the filter is still settling from power-up at
+* 30 us by about a millivolt, which would move the half crossing by a few
+* percent. The same power-up without the step is run and subtracted.
+linearize v(vout)
+set stepplot = $curplot
+alter @vsig[pwl] = [ 0 0.4 30u 0.4 30.1u 0.4 ]
+tran 10n 45u 0 10n
+linearize v(vout)
+set flatplot = $curplot
+let response = {$stepplot}.v(vout) - {$flatplot}.v(vout)
+
 let vbefore = -1
 let vafter  = -1
 let tcross  = -1
-meas tran vbefore avg v(vout) from=29u to=30u
-meas tran vafter  avg v(vout) from=42u to=45u
+meas tran vbefore avg response from=29u to=30u
+meas tran vafter  avg response from=42u to=45u
 let rise = vafter - vbefore
 let half = (vbefore + vafter)/2
-meas tran tcross when v(vout)=$&half rise=1 from=30u
+meas tran tcross when response=$&half rise=1 from=30u
 if (rise < 0.008) | (rise > 0.012) | (tcross < 30u)
   let const.valid = 0
 end
+
+* power-up residual at 30 us, against the level at 45 us
+let flat30 = -1
+let flat45 = -1
+meas tran flat30 find v(vout) at=30u
+meas tran flat45 find v(vout) at=45u
+let const.residual = 1000*(flat30 - flat45)
 let const.delay[0] = tcross - 30u
 
 * ------------------------------------------------------------------------------
@@ -139,6 +158,8 @@ if valid > 0
   echo "delay_settled_ns = $&delaysettled"
   echo "settle_f0_pct = $&shift"
 end
+echo "settle_residual_mv = $&residual"
+
 .endc
 
 .end

@@ -477,7 +477,7 @@ class Unit:
 
 
 TAIL_UNIT    = Unit(width=42.0, length=3.0)
-PAIR_FINGER  = Unit(width=8.2, length=1.06)
+PAIR_FINGER  = Unit(width=8.2, length=1.4)
 LOAD_FINGER  = Unit(width=6.0, length=9.0)
 
 

@@ -29,18 +29,18 @@ xtr10    csr    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=1
 * bias, so that it tracks their VSG. At ff and high temperature pbias
 * rises above csr less VDSAT and this device leaves saturation. The tails are
 * then far above their knee, and the gap costs about 0.3 % of tail current.
-xpr1     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr2     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr3     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr4     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr5     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr6     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr7     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr8     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr9     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr10    pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr11    pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpr12    pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr1     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr2     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr3     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr4     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr5     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr6     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr7     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr8     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr9     pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr10    pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr11    pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpr12    pbias  vcm    csr    well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
 
 * ------------------------------------------------------------------------------
 * Cascode sink

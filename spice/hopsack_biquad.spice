@@ -11,7 +11,7 @@
 xref   vdd vss nbias                 ptat_ref
 xbias  vdd vss vcm nbias pbias wellr  bias_mirror
 
-* input pole, all three vin inputs on its output
+* input pole near 2 MHz, all three vin inputs on its output
 xpole  vss vin vinf  input_pole
 
 * integrators and damping
@@ -26,33 +26,42 @@ xwb3   vdd vss pbias vinf well3 charge run  well_bias
 xwbr   vdd vss pbias vinf wellr charge run  well_bias
 xwc    vdd vss pbias nbias vinf charge run  well_charge
 
-* C1, 15 units of 1.25 pF
-* One unit more than the ratio alone needs, because the pair gates couple vout
-* into vinf through the pole's resistor and raise Q.
+* C1, 20 units of 1 pF
 * MIM top plate on the signal, bottom plate on vss to keep its larger
-* parasitic off the integrating node.
-xc1_1  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_2  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_3  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_4  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_5  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_6  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_7  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_8  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_9  n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_10 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_11 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_12 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_13 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_14 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc1_15 n1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+* parasitic off the integrating node. A unit of 22.21 um draws 1.000 pF
+* with the kit's edge allowance, so C1 and C2 share one unit.
+xc1_1  n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_2  n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_3  n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_4  n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_5  n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_6  n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_7  n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_8  n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_9  n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_10 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_11 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_12 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_13 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_14 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_15 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_16 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_17 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_18 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_19 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc1_20 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* C2, 3 units
-* The input pole's lag raises Q, so C2 with the load and the inputs on vout
-* comes to about 0.4 of C1 instead of half.
-xc2_1  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc2_2  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc2_3  vout vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+* C2, 8 units
+* With the 2 pF load and about 0.4 pF of pair gates, drains and wiring on
+* vout, C2' is about 10.4 pF, and Q reads 0.73 at tt.
+xc2_1  vout vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc2_2  vout vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc2_3  vout vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc2_4  vout vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc2_5  vout vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc2_6  vout vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc2_7  vout vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc2_8  vout vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * estimated wire loads
 cw_n1    n1    vss  60f

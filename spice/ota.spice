@@ -23,21 +23,23 @@ xtail7   cs     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=42    l=3    ad=1
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* Four fingers of 8.2/1.06 a side (35 um2, about 33 nA/sq at 1 uA). This
-* density puts the reference's resistor mix inside its range at the flattest f0
-* over the three corners. The gate area was halved at the same W/L because
-* the gates couple the input through cs into vout above the passband, and
-* the offset stays near 7 mV. The pair's n-well is its own port,
+* Four fingers of 8.2/1.4 a side (46 um2, about 43 nA/sq at 1 uA). At this
+* density the pair's flat-gm coefficient sits just above the reference's, so
+* the pole pair's f0 holds within about 1 % over temperature. Longer fingers
+* flatten f0 further but take the tail's headroom at the 0.5 V input peak
+* when cold (1.6 um left 86 mV and lost 2.2 % of tail current at ss, 1.62 V,
+* -40 C). The gates couple the input through cs into vout above the
+* passband, so the gate area is kept small. The pair's n-well is its own port,
 * forward-biased below cs by the well bias so that the tail keeps its
 * current at the 0.5 V input peak when cold.
-xpa1     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpa2     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpa3     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpa4     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpb1     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpb2     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpb3     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
-xpb4     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.06 ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpa1     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpa2     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpa3     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpa4     mir    inp    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpb1     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpb2     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpb3     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
+xpb4     out    inn    cs     well   sky130_fd_pr__pfet_01v8 w=8.2   l=1.4  ad=2.378   as=2.378   pd=16.98   ps=16.98
 
 * ------------------------------------------------------------------------------
 * Load mirror

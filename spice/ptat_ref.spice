@@ -7,13 +7,14 @@
 * ------------------------------------------------------------------------------
 * Resistor mix
 * ------------------------------------------------------------------------------
-* Retune both lengths together to keep the output at 1.64 uA (tt, 27 C). More
-* high_po raises TC_ref. lgpo must stay above zero because the kit model rejects
-* l = 0. The mix leans on generic_po, whose res-low corner is the smaller one,
-* and the curvature branches bring the slope back.
+* Retune both lengths together to keep the output at 1.50 uA (tt, 27 C). More
+* high_po raises TC_ref. lhpo must stay above zero because the kit model
+* rejects l = 0. The mix is almost all generic_po, whose res-low corner is the
+* smaller one and whose larger coefficient lowers TC_ref to what the pairs
+* need, and the curvature branches set the bend.
 
-.param lhpo = 16.03    $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K)
-.param lgpo = 1386.9   $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
+.param lhpo = 2.8902   $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K), 3 % of R
+.param lgpo = 1774.80  $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
 
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 1:8
@@ -122,8 +123,8 @@ xinj   pg     su     vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=8    ad=0.1
 * Hot: one moderately inverted diode against two weak-inversion devices
 xhf    hgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ mirror's own bin, about 90 nA
 xhd    hgate  hgate  vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ near 3 uA/sq, so its VGS drifts less than a threshold
-xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=12 l=3    ad=3.48  as=3.48  pd=24.58  ps=24.58   $ sets the strength
-xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=12 l=3    ad=3.48  as=3.48  pd=24.58  ps=24.58   $ same as xhb
+xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=18   l=3    ad=5.22   as=5.22   pd=36.58  ps=36.58   $ sets the strength
+xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=18   l=3    ad=5.22   as=5.22   pd=36.58  ps=36.58   $ same as xhb
 
 * Cold: a pfet and an nfet diode against two nfets
 * The pfet's VSG drifts about twice as fast as an nfet VGS, so the loop
@@ -132,7 +133,7 @@ xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=12 l=3    ad=3.48 
 xcf    cgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ as xhf, leaves 0.23 V at ss, 1.62 V, -40 C
 xcp    cgate  cmid   cmid   cgate  sky130_fd_pr__pfet_01v8  w=100  l=1.5  ad=29     as=29     pd=200.58 ps=200.58  $ own well, about 1.4 nA/sq to keep the stack low
 xcn    cmid   cmid   vss    vss    sky130_fd_pr__nfet_01v8  w=100  l=1.5  ad=29     as=29     pd=200.58 ps=200.58  $ same density as xcp
-xcb    nbias  cgate  csrc   vss    sky130_fd_pr__nfet_01v8  w=0.5  l=12   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ sets the strength, 2.2 % of the output at 27 C and 7.2 % at -40 C
+xcb    nbias  cgate  csrc   vss    sky130_fd_pr__nfet_01v8  w=0.5  l=11   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ sets the strength
 xcs    csrc   csrc   vss    vss    sky130_fd_pr__nfet_01v8  w=6.9  l=3    ad=2.001  as=2.001  pd=14.58  ps=14.58   $ wide, so xcb keeps about 5 phi_t of VDS under nbias at -40 C
 
 * Branch wire loads
