@@ -240,6 +240,17 @@ def ac_at(response, frequency):
     return complex(real, imag)
 
 
+# Y = gm (1 - j w lag) to first order, so a lag behind the input is positive
+def ota_lag(ota, frequency):
+    y = ac_at(ota["ac"], frequency)
+    if not y.real > 0:
+        raise BenchError(f"{ota['name']} has a transconductance of {y.real:g} S at {frequency / 1e3:.4g} kHz")
+    lag = -y.imag / (2 * math.pi * frequency * y.real)
+    if not math.isfinite(lag):
+        raise BenchError(f"{ota['name']} has no finite lag at {frequency / 1e3:.4g} kHz")
+    return lag
+
+
 # ------------------------------------------------------------------------------
 # Transistor filter
 # ------------------------------------------------------------------------------
@@ -297,8 +308,8 @@ def capacitances(entry, gm3, celsius):
     # to the other two, so the vinf row of Y gives both couplings, and its real
     # part gives the pole's resistor with the source's 1 kohm. gm3 is wired from
     # vout to vout, so Y22 also holds its own transconductance, whose excess
-    # phase reads as a negative capacitance. The model's transconductances are
-    # instantaneous, so that term is taken out with gm3's AC transconductance
+    # phase reads as a negative capacitance. The model carries each OTA's lag
+    # on its own, so that term is taken out with gm3's AC transconductance
     # from the block run, at the same extraction frequency.
     extraction = entry["extraction"]
     omega = 2 * math.pi * extraction["frequency"]
@@ -339,7 +350,7 @@ def number(value):
 
 def write_parameters(path, corner, celsius, caps, otas):
     lines = [
-        "hopsack_biquad_parameters 3",
+        "hopsack_biquad_parameters 4",
         f"corner {corner}",
         f"temperature_c {celsius}",
         f"vcm_v {VCM_V}",
@@ -357,6 +368,7 @@ def write_parameters(path, corner, celsius, caps, otas):
             f"gout_s {number(ota['gout'])}",
             f"gout_square_a_v2 {number(ota['square'])}",
             f"gout_cube_a_v3 {number(ota['cube'])}",
+            f"lag_s {number(ota['lag'])}",
             f"vout_v {VOUT_HOLD_V}",
             f"points {TABLE_POINTS}",
             f"vid_first_v {TABLE_FIRST}",
@@ -440,6 +452,8 @@ def main():
     for celsius in TEMPERATURES:
         caps[celsius] = capacitances(transistor[celsius], otas["comp"][celsius][2], celsius)
         for tag in SETS:
+            for ota in otas[tag][celsius]:
+                ota["lag"] = ota_lag(ota, caps[celsius]["extraction"])
             path = run_dir / f"params_{tag}_{celsius}.txt"
             write_parameters(path, corner, celsius, caps[celsius], otas[tag][celsius])
             thd = tag == "comp" and celsius == corner_temperature
@@ -479,7 +493,8 @@ def main():
                   "c2_10mhz_pf", "pole_kohm", "pole_pf", "couple_out_pf", "couple_n1_pf"]
         for tag in SETS:
             for name in OTAS:
-                header += [f"{tag}_{name}_gm_us", f"{tag}_{name}_gout_ns", f"{tag}_{name}_vos_mv"]
+                header += [f"{tag}_{name}_gm_us", f"{tag}_{name}_gout_ns", f"{tag}_{name}_vos_mv",
+                           f"{tag}_{name}_lag_ns"]
         writer.writerow(header)
         for celsius in TEMPERATURES:
             row = [celsius, f"{caps[celsius]['extraction'] / 1e3:.4f}"]
@@ -488,7 +503,8 @@ def main():
             row += [f"{caps[celsius][key] * 1e12:.5f}" for key in ("pole_c", "couple_out", "couple_n1")]
             for tag in SETS:
                 for ota in otas[tag][celsius]:
-                    row += [f"{ota['gm'] * 1e6:.5f}", f"{ota['gout'] * 1e9:.4f}", f"{ota['vos'] * 1e3:.4f}"]
+                    row += [f"{ota['gm'] * 1e6:.5f}", f"{ota['gout'] * 1e9:.4f}", f"{ota['vos'] * 1e3:.4f}",
+                            f"{ota['lag'] * 1e9:.4f}"]
             writer.writerow(row)
 
     for name, value in figures:

@@ -43,6 +43,7 @@ module hopsack_biquad #(
     real   ota_gout    [3];
     real   ota_square  [3];
     real   ota_cube    [3];
+    real   ota_lag     [3];
     real   ota_vout    [3];
     int    ota_points  [3];
     real   ota_first   [3];
@@ -164,21 +165,27 @@ module hopsack_biquad #(
         dvout = inverse[2][0] * current[0] + inverse[2][1] * current[1] + inverse[2][2] * current[2];
     endtask
 
-    // The pair gates on vinf couple it to vout and n1, so the three node
-    // capacitances form one symmetric matrix, inverted once by cofactors.
+    // The pair gates on vinf couple it to vout and n1. Each OTA's lag takes
+    // gk0 lagk times the rate of its input off its output current, which adds
+    // a transcapacitance from its input nodes to its output node. The matrix
+    // is therefore not symmetric, and is inverted once by the full adjugate.
     task automatic invert_capacitances();
         real matrix [3][3];
+        real lag_capacitance [3];
         real determinant;
+
+        for (int ota = GM1; ota <= GM3; ota++)
+            lag_capacitance[ota] = ota_slope(ota, 0.0) * ota_lag[ota];
 
         matrix[0][0] = pole_c_f + couple_out_f + couple_n1_f;
         matrix[0][1] = -couple_n1_f;
         matrix[0][2] = -couple_out_f;
-        matrix[1][0] = -couple_n1_f;
+        matrix[1][0] = -couple_n1_f + lag_capacitance[GM1];
         matrix[1][1] = c1_f + couple_n1_f;
-        matrix[1][2] = 0.0;
-        matrix[2][0] = -couple_out_f;
-        matrix[2][1] = 0.0;
-        matrix[2][2] = c2_f + couple_out_f;
+        matrix[1][2] = -lag_capacitance[GM1];
+        matrix[2][0] = -couple_out_f - lag_capacitance[GM2] + lag_capacitance[GM3];
+        matrix[2][1] = lag_capacitance[GM2];
+        matrix[2][2] = c2_f + couple_out_f - lag_capacitance[GM3];
 
         for (int row = 0; row < 3; row++)
             for (int column = 0; column < 3; column++)
@@ -187,6 +194,13 @@ module hopsack_biquad #(
                   - matrix[(row + 1) % 3][(column + 2) % 3] * matrix[(row + 2) % 3][(column + 1) % 3];
         determinant = matrix[0][0] * inverse[0][0] + matrix[0][1] * inverse[1][0]
                     + matrix[0][2] * inverse[2][0];
+
+        // Without lags the matrix is positive definite, so a determinant at or
+        // below zero means a lag as large as the node capacitances.
+        if (!(determinant > 0.0))
+            fail($sformatf("the capacitance matrix has a determinant of %g F^3 with the lags",
+                           determinant));
+
         for (int row = 0; row < 3; row++)
             for (int column = 0; column < 3; column++)
                 inverse[row][column] = inverse[row][column] / determinant;
@@ -289,12 +303,18 @@ module hopsack_biquad #(
             fail($sformatf("expected '%s', found %s", key, shown(token)));
     endfunction
 
+    // A value such as 1e999 parses but reads as infinity, so it is refused here.
     function automatic real entry(string key);
+        real value;
+
         expect_key(key);
         next_token();
         if (at_end || !is_number(token))
             fail($sformatf("%s is not a number: %s", key, shown(token)));
-        return token.atoreal();
+        value = token.atoreal();
+        if (value - value != 0.0)
+            fail($sformatf("%s is not finite: %s", key, shown(token)));
+        return value;
     endfunction
 
     task automatic read_ota(int ota);
@@ -310,6 +330,7 @@ module hopsack_biquad #(
         ota_gout[ota]   = entry("gout_s");
         ota_square[ota] = entry("gout_square_a_v2");
         ota_cube[ota]   = entry("gout_cube_a_v3");
+        ota_lag[ota]    = entry("lag_s");
         ota_vout[ota]   = entry("vout_v");
         points        = entry("points");
         if (points != $floor(points) || points < 4.0 || points > 1.0e6)
@@ -335,6 +356,9 @@ module hopsack_biquad #(
                                ota_name(ota), k, shown(token)));
             end
             table_current[base + k] = token.atoreal();
+            if (table_current[base + k] - table_current[base + k] != 0.0)
+                fail($sformatf("%s table value %0d is not finite: %s",
+                               ota_name(ota), k, shown(token)));
         end
     endtask
 
@@ -344,8 +368,8 @@ module hopsack_biquad #(
         if (file == 0)
             fail("cannot open the parameter file");
 
-        if (entry("hopsack_biquad_parameters") != 3.0)
-            fail($sformatf("format version %s is not 3", token));
+        if (entry("hopsack_biquad_parameters") != 4.0)
+            fail($sformatf("format version %s is not 4", token));
 
         expect_key("corner");
         next_token();
@@ -377,7 +401,6 @@ module hopsack_biquad #(
         couple_n1_f   = entry("couple_n1_f");
         if (!(couple_n1_f >= 0.0))
             fail($sformatf("couple_n1_f must not be negative, found %s", token));
-        invert_capacitances();
 
         table_current = new[0];
         for (int ota = GM1; ota <= GM3; ota++)
@@ -392,6 +415,7 @@ module hopsack_biquad #(
         table_curvature = new[table_current.size()];
         for (int ota = GM1; ota <= GM3; ota++)
             fit_spline(ota);
+        invert_capacitances();
     endtask
 
     // --------------------------------------------------------------------------

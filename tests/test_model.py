@@ -33,6 +33,10 @@ C2          = 10e-12
 TAU         = 3.3e-7
 POLE_R      = 2e5
 VCM         = 0.4
+NO_LAGS     = (0.0, 0.0, 0.0)
+
+# about the OTAs' own lags at tt
+LAGS        = (22.5e-9, 22.6e-9, 22.3e-9)
 
 # Both simulators gave every printed digit (12 significant) alike on the
 # realistic file, so the tolerance only allows for a change of compiler.
@@ -56,6 +60,7 @@ class Ota:
     gout: float = 0.0
     square: float = 0.0
     cube: float = 0.0
+    lag: float = 0.0
     vout: float = VCM
     first: float = -0.3
     step: float = 1e-3
@@ -82,7 +87,7 @@ def two_sided(gm, scale_negative, scale_positive):
 # tau is the pole's resistor times its capacitance to ground alone
 def write_parameters(path, otas, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0):
     lines = [
-        "hopsack_biquad_parameters 3",
+        "hopsack_biquad_parameters 4",
         "corner tt",
         "temperature_c 27",
         f"vcm_v {VCM!r}",
@@ -100,6 +105,7 @@ def write_parameters(path, otas, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n
             f"gout_s {ota.gout!r}",
             f"gout_square_a_v2 {ota.square!r}",
             f"gout_cube_a_v3 {ota.cube!r}",
+            f"lag_s {ota.lag!r}",
             f"vout_v {ota.vout!r}",
             f"points {ota.points}",
             f"vid_first_v {ota.first!r}",
@@ -113,11 +119,14 @@ def write_parameters(path, otas, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n
     return path
 
 
-def realistic_otas():
+def realistic_otas(lags=NO_LAGS):
     return [
-        Ota(tanh_curve(1.01 * GM, 0.072, 0.04), vos=-1.2e-4, gout=3.1e-9, square=2.3e-7, cube=-8.9e-7),
-        Ota(tanh_curve(0.99 * GM, 0.074, -0.03), vos=2.0e-4, gout=2.9e-9, square=-1.5e-7, cube=8.5e-7),
-        Ota(tanh_curve(1.00 * GM, 0.070, 0.02), vos=5.0e-4, gout=3.0e-9, square=1.9e-7, cube=-4.0e-7),
+        Ota(tanh_curve(1.01 * GM, 0.072, 0.04), vos=-1.2e-4, gout=3.1e-9, square=2.3e-7, cube=-8.9e-7,
+            lag=lags[0]),
+        Ota(tanh_curve(0.99 * GM, 0.074, -0.03), vos=2.0e-4, gout=2.9e-9, square=-1.5e-7, cube=8.5e-7,
+            lag=lags[1]),
+        Ota(tanh_curve(1.00 * GM, 0.070, 0.02), vos=5.0e-4, gout=3.0e-9, square=1.9e-7, cube=-4.0e-7,
+            lag=lags[2]),
     ]
 
 
@@ -135,13 +144,13 @@ def clipping_otas():
 # Hand formulas
 # ------------------------------------------------------------------------------
 
-# Without coupling, H(s) = P(s) (gm1 gm2 + (gm3 - gm2)(C1 s + g1)) /
-# ((C1 s + g1)(C2 s + G) + gm1 gm2). With it, the nodal equations of vinf, n1
-# and vout are solved at each s.
-def nodal_matrix(s, gms, gouts, c1, c2, tau, couple_out, couple_n1):
-    gm1, gm2, gm3 = gms
+# Without coupling or lag, H(s) = P(s) (gm1 gm2 + (gm3 - gm2)(C1 s + g1)) /
+# ((C1 s + g1)(C2 s + G) + gm1 gm2). Otherwise the nodal equations of vinf, n1
+# and vout are solved at each s, with each transconductance gm (1 - s lag).
+def nodal_matrix(s, gms, gouts, c1, c2, tau, couple_out, couple_n1, lags=NO_LAGS):
     g1, g2, g3 = gouts
     s = np.asarray(s, dtype=complex)
+    gm1, gm2, gm3 = (gm * (1.0 - s * lag) for gm, lag in zip(gms, lags))
     matrix = np.zeros(s.shape + (3, 3), dtype=complex)
     matrix[..., 0, 0] = 1.0 / POLE_R + s * (tau / POLE_R + couple_out + couple_n1)
     matrix[..., 0, 1] = -s * couple_n1
@@ -155,8 +164,8 @@ def nodal_matrix(s, gms, gouts, c1, c2, tau, couple_out, couple_n1):
     return matrix
 
 
-def transfer(s, gms, gouts, c1, c2, tau, couple_out=0.0, couple_n1=0.0):
-    matrix = nodal_matrix(s, gms, gouts, c1, c2, tau, couple_out, couple_n1)
+def transfer(s, gms, gouts, c1, c2, tau, couple_out=0.0, couple_n1=0.0, lags=NO_LAGS):
+    matrix = nodal_matrix(s, gms, gouts, c1, c2, tau, couple_out, couple_n1, lags)
     source = np.zeros(matrix.shape[:-1] + (1,), dtype=complex)
     source[..., 0, 0] = 1.0 / POLE_R
     return np.linalg.solve(matrix, source)[..., 2, 0]
@@ -171,22 +180,28 @@ def pair_of(poles):
 
 
 # The nodal matrix is G + s C, so the poles are the eigenvalues of -C^-1 G.
-def linear_response(gms, gouts, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0):
-    conductance = nodal_matrix(0.0, gms, gouts, c1, c2, tau, couple_out, couple_n1).real
-    capacitance = nodal_matrix(1.0, gms, gouts, c1, c2, tau, couple_out, couple_n1).real - conductance
+def linear_response(gms, gouts, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0, lags=NO_LAGS):
+    args = (gms, gouts, c1, c2, tau, couple_out, couple_n1, lags)
+    conductance = nodal_matrix(0.0, *args).real
+    capacitance = nodal_matrix(1.0, *args).real - conductance
     f0, q = pair_of(np.linalg.eigvals(-np.linalg.solve(capacitance, conductance)))
-    gain = transfer(0.0, gms, gouts, c1, c2, tau, couple_out, couple_n1).real
+    gain = transfer(0.0, *args).real
     return f0, q, gain
 
 
-# Without coupling the pair is the root of (C1 s + g1)(C2 s + G) + gm1 gm2.
-def closed_form_pair(gms, gouts, c1=C1, c2=C2):
+# Without coupling the pair is the root of
+# (C1 s + g1)((C2 - gm3 lag3) s + G) + gm1 gm2 (1 - s lag1)(1 - s lag2).
+def closed_form_pair(gms, gouts, c1=C1, c2=C2, lags=NO_LAGS):
     gm1, gm2, gm3 = gms
     g1, g2, g3 = gouts
+    lag1, lag2, lag3 = lags
     total = gm3 + g2 + g3
+    c2_net = c2 - gm3 * lag3
+    square = c1 * c2_net + gm1 * gm2 * lag1 * lag2
+    linear_term = c1 * total + c2_net * g1 - gm1 * gm2 * (lag1 + lag2)
     constant = gm1 * gm2 + g1 * total
-    return (math.sqrt(constant / (c1 * c2)) / (2.0 * math.pi),
-            math.sqrt(constant * c1 * c2) / (c1 * total + c2 * g1))
+    return (math.sqrt(constant / square) / (2.0 * math.pi),
+            math.sqrt(constant * square) / linear_term)
 
 
 def linear_rest(gms, otas, vin=VCM):
@@ -206,13 +221,20 @@ def linear_rest(gms, otas, vin=VCM):
 # Independent linearisation and integration
 # ------------------------------------------------------------------------------
 
-def reference_pair(otas, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0, vin=VCM):
-    capacitance = np.array([
+# Each lag is carried as gk0 lagk times the rate of the OTA's input, with gk0
+# the table's slope at zero, which puts transcapacitances into the matrix.
+def capacitance_matrix(otas, splines, c1, c2, tau, couple_out, couple_n1):
+    first, second, third = (float(spline(0.0, 1)) * ota.lag for spline, ota in zip(splines, otas))
+    return np.array([
         [tau / POLE_R + couple_out + couple_n1, -couple_n1, -couple_out],
-        [-couple_n1, c1 + couple_n1, 0.0],
-        [-couple_out, 0.0, c2 + couple_out],
+        [-couple_n1 + first, c1 + couple_n1, -first],
+        [-couple_out - second + third, second, c2 + couple_out - third],
     ])
+
+
+def reference_pair(otas, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0, vin=VCM):
     splines = [CubicSpline(ota.grid(), ota.curve(ota.grid()), bc_type="natural") for ota in otas]
+    capacitance = capacitance_matrix(otas, splines, c1, c2, tau, couple_out, couple_n1)
 
     def table(k, vid, order=0):
         assert otas[k].grid()[0] < vid < otas[k].grid()[-1], "rest point outside a table"
@@ -251,13 +273,8 @@ def reference_pair(otas, c1=C1, c2=C2, tau=TAU, couple_out=0.0, couple_n1=0.0, v
 
 def reference_thd(otas, frequency, amplitude, c1=C1, c2=C2, tau=TAU, couple_out=0.0,
                   couple_n1=0.0, periods=8):
-    capacitance = np.array([
-        [tau / POLE_R + couple_out + couple_n1, -couple_n1, -couple_out],
-        [-couple_n1, c1 + couple_n1, 0.0],
-        [-couple_out, 0.0, c2 + couple_out],
-    ])
-    inverse = np.linalg.inv(capacitance)
     splines = [CubicSpline(ota.grid(), ota.curve(ota.grid()), bc_type="natural") for ota in otas]
+    inverse = np.linalg.inv(capacitance_matrix(otas, splines, c1, c2, tau, couple_out, couple_n1))
 
     def current(k, vid):
         grid = otas[k].grid()
@@ -414,13 +431,73 @@ def test_gate_coupling_follows_the_nodal_solution(tmp_path, simulator, couple_ou
     assert abs(f0 / swapped_f0 - 1) > 1e-3
 
 
+# ------------------------------------------------------------------------------
+# OTA lag
+# ------------------------------------------------------------------------------
+
+def test_reference_pair_with_lags_is_the_closed_form():
+    gms = (1.1 * GM, 0.9 * GM, 1.05 * GM)
+    gouts = (0.3e-6, 0.1e-6, 0.2e-6)
+    for lags in ((30e-9, 0.0, 0.0), (0.0, 30e-9, 0.0), (0.0, 0.0, 30e-9), (22e-9, 24e-9, 26e-9)):
+        f0, q, _ = linear_response(gms, gouts, lags=lags)
+        assert (f0, q) == pytest.approx(closed_form_pair(gms, gouts, lags=lags), rel=1e-9)
+
+
+# gm3's lag takes gm3 lag3 off C2 and raises f0, while the lags of gm1 and gm2
+# take gm1 gm2 (lag1 + lag2) off the damping and raise Q. Twice the lags, or
+# lags of the other sign, move f0 or Q by 2 % or more in every case.
+@pytest.mark.parametrize("simulator", SIMULATORS)
+@pytest.mark.parametrize("lags, f0_khz, q", [
+    ((0.0, 0.0, 30e-9), 205.89314433, 0.687968023),
+    ((30e-9, 30e-9, 0.0), 200.17772648, 0.747528725),
+    ((25e-9, 35e-9, 30e-9), 205.74255757, 0.727309908),
+])
+def test_lags_give_the_known_f0_and_q(tmp_path, simulator, lags, f0_khz, q):
+    otas = [Ota(linear(GM), lag=lag) for lag in lags]
+    params = write_parameters(tmp_path / "lagged.txt", otas)
+    closed_f0, closed_q = closed_form_pair((GM, GM, GM), NO_LAGS, lags=lags)
+    for wrong in (tuple(2.0 * lag for lag in lags), tuple(-lag for lag in lags)):
+        wrong_f0, wrong_q = closed_form_pair((GM, GM, GM), NO_LAGS, lags=wrong)
+        assert max(abs(wrong_f0 / closed_f0 - 1), abs(wrong_q / closed_q - 1)) > 0.02
+
+    values = figures(run_model(simulator, params))
+
+    assert closed_f0 / 1e3 == pytest.approx(f0_khz, rel=1e-8)
+    assert closed_q == pytest.approx(q, rel=1e-8)
+    assert values["f0_khz"] == pytest.approx(closed_f0 / 1e3, rel=EXACT)
+    assert values["q"] == pytest.approx(closed_q, rel=EXACT)
+    assert values["dc_gain_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+# Without coupling the pair holds lag1 and lag2 only as their sum and product.
+# The couplings tie vinf into the loop, so lags swapped between gm1 and gm2
+# move the pair, and a model that mixes them up misses one case.
+@pytest.mark.parametrize("simulator", SIMULATORS)
+@pytest.mark.parametrize("lags", [(20e-9, 30e-9, 25e-9), (30e-9, 20e-9, 25e-9)])
+def test_lags_with_coupling_follow_the_nodal_solution(tmp_path, simulator, lags):
+    c1, c2, tau, couple_out, couple_n1 = 17.5e-12, 6.07e-12, 3.5e-7, 0.3e-12, 0.1e-12
+    otas = [Ota(linear(GM), lag=lag) for lag in lags]
+    params = write_parameters(tmp_path / "lagged_coupled.txt", otas, c1, c2, tau, couple_out, couple_n1)
+    f0, q, _ = linear_response((GM, GM, GM), NO_LAGS, c1, c2, tau, couple_out, couple_n1, lags)
+    swapped = (lags[1], lags[0], lags[2])
+    swapped_f0, _, _ = linear_response((GM, GM, GM), NO_LAGS, c1, c2, tau, couple_out, couple_n1, swapped)
+
+    values = figures(run_model(simulator, params))
+
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=EXACT)
+    assert values["q"] == pytest.approx(q, rel=EXACT)
+    assert abs(f0 / swapped_f0 - 1) > 1e-3
+
+
 # The reference linearises the tanh tables, offsets and output terms with the
 # spline's own derivative at a rest point found by fsolve, where the model takes
 # central differences about its settled state.
 @pytest.mark.parametrize("simulator", SIMULATORS)
+@pytest.mark.parametrize("lags", [NO_LAGS, LAGS], ids=["instant", "lagged"])
 @pytest.mark.parametrize("couple_out, couple_n1", [(0.0, 0.0), (0.2e-12, 0.08e-12)])
-def test_realistic_otas_follow_an_independent_linearisation(tmp_path, simulator, couple_out, couple_n1):
-    otas = realistic_otas()
+def test_realistic_otas_follow_an_independent_linearisation(tmp_path, simulator, couple_out, couple_n1,
+                                                            lags):
+    otas = realistic_otas(lags)
     otas[0].vos, otas[1].vos, otas[2].vos = 3e-3, -4e-3, 2.5e-3
     params = write_parameters(tmp_path / "linearised.txt", otas, couple_out=couple_out,
                               couple_n1=couple_n1)
@@ -433,8 +510,9 @@ def test_realistic_otas_follow_an_independent_linearisation(tmp_path, simulator,
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
-def test_thd_with_coupling_matches_an_independent_integration(tmp_path, simulator):
-    otas = realistic_otas()
+@pytest.mark.parametrize("lags", [NO_LAGS, LAGS], ids=["instant", "lagged"])
+def test_thd_with_coupling_matches_an_independent_integration(tmp_path, simulator, lags):
+    otas = realistic_otas(lags)
     params = write_parameters(tmp_path / "coupled_thd.txt", otas, couple_out=0.2e-12,
                               couple_n1=0.08e-12)
     expected = reference_thd(otas, 40e3, 0.05, couple_out=0.2e-12, couple_n1=0.08e-12)
@@ -583,7 +661,8 @@ def test_bad_thd_plusarg_stops_the_run(simulator, plusarg):
 
 GARBLED = [
     ("empty.txt",                "expected 'hopsack_biquad_parameters', found the end of the file"),
-    ("wrong_version.txt",        "format version 1 is not 3"),
+    ("wrong_version.txt",        "format version 1 is not 4"),
+    ("version_3.txt",            "format version 3 is not 4"),
     ("key_out_of_place.txt",     "expected 'c1_f', found 'c2_f'"),
     ("missing_key.txt",          "expected 'current_a', found '-5.34e-06'"),
     ("ota_out_of_order.txt",     "expected ota 'gm1', found 'gm2'"),
@@ -599,6 +678,11 @@ GARBLED = [
     ("missing_pole.txt",         "expected 'pole_r_ohm', found 'ota'"),
     ("missing_square.txt",       "expected 'gout_square_a_v2', found 'gout_cube_a_v3'"),
     ("bad_cube.txt",             "gout_cube_a_v3 is not a number: '-8.9e-7x'"),
+    ("missing_lag.txt",          "expected 'lag_s', found 'vout_v'"),
+    ("bad_lag.txt",              "lag_s is not a number: '22.5ns'"),
+    ("infinite_lag.txt",         "lag_s is not finite: '1e999'"),
+    ("infinite_table_value.txt", "gm1 table value 4 is not finite: '1e400'"),
+    ("large_lag.txt",            "the capacitance matrix has a determinant of"),
     ("bad_pole.txt",             "pole_r_ohm is not a number: '330kohm'"),
     ("zero_pole.txt",            "pole_c_f must be above zero, found 0"),
     ("negative_pole.txt",        "pole_r_ohm must be above zero, found -330000"),
@@ -666,7 +750,7 @@ def test_unbroken_case_file_runs(simulator):
 # ------------------------------------------------------------------------------
 
 def test_icarus_and_verilator_agree(tmp_path):
-    params = write_parameters(tmp_path / "realistic.txt", realistic_otas(), 2.0412e-11, 1.0234e-11)
+    params = write_parameters(tmp_path / "realistic.txt", realistic_otas(LAGS), 2.0412e-11, 1.0234e-11)
 
     icarus = figures(run_model("icarus", params, "+thd"), thd=True)
     verilator = figures(run_model("verilator", params, "+thd"), thd=True)
@@ -712,7 +796,7 @@ def write_rows(path, header, rows):
 
 # The files and echoed lines of model_filter.sp, with impedance columns from
 # the nodal matrix of the coupled linear filter.
-def write_filter_run(folder, bench, ratio=0.95, response=third_order):
+def write_filter_run(folder, bench, ratio=0.95, response=third_order, lags=NO_LAGS):
     lines = []
     for celsius in bench.TEMPERATURES:
         f0 = pair_f0(celsius)
@@ -723,7 +807,7 @@ def write_filter_run(folder, bench, ratio=0.95, response=third_order):
         lines.append(f"filter {celsius} {extraction:.6g}")
         for band, frequency in ((1, extraction), (2, bench.HIGH_FREQ_HZ)):
             impedance = np.linalg.inv(nodal_matrix(2j * math.pi * frequency, (GM, GM, GM), (0.0, 0.0, 0.0),
-                                                   C1, C2, TAU, 0.2e-12, 0.1e-12))
+                                                   C1, C2, TAU, 0.2e-12, 0.1e-12, lags))
             for node in range(3):
                 column = impedance[:, node]
                 row = [frequency] + [part for value in column for part in (value.real, value.imag)]
@@ -811,3 +895,55 @@ def test_bench_without_its_environment_exits_non_zero():
 
     assert result.returncode == 1
     assert "FAILED, missing environment" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Model bench lags
+# ------------------------------------------------------------------------------
+
+OTA_SWEEP = np.logspace(4, 7, 61)
+BENCH_LAGS = (20e-9, 30e-9, 25e-9)
+
+
+def lagged_ota(bench, name, lag):
+    grid = bench.TABLE_FIRST + bench.TABLE_STEP * np.arange(bench.TABLE_POINTS)
+    return {"name": name, "vos": 0.0, "gout": 0.0, "square": 0.0, "cube": 0.0, "gm": GM,
+            "table": GM * grid, "ac": (OTA_SWEEP, GM * (1.0 - 2j * math.pi * OTA_SWEEP * lag))}
+
+
+def test_lag_reads_the_phase_of_the_transconductance(bench):
+    for lag in (25e-9, -10e-9):
+        assert bench.ota_lag(lagged_ota(bench, "gm1", lag), 270e3) == pytest.approx(lag, rel=1e-9)
+
+    ota = lagged_ota(bench, "gm2", 25e-9)
+    ota["ac"] = (OTA_SWEEP, -ota["ac"][1])
+    with pytest.raises(bench.BenchError, match="gm2 has a transconductance of -1.78e-05 S"):
+        bench.ota_lag(ota, 270e3)
+
+
+# A synthetic filter with lagged OTAs, taken through the bench's extraction and
+# parameter file into the model. C2 must come back without gm3's lag, and the
+# model's pair must be that of the synthetic filter.
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_bench_lags_rebuild_the_synthetic_filter(tmp_path, bench, simulator):
+    transistor = bench.filter_figures(tmp_path, write_filter_run(tmp_path, bench, lags=BENCH_LAGS))
+    otas = [lagged_ota(bench, name, lag) for name, lag in zip(bench.OTAS, BENCH_LAGS)]
+
+    caps = bench.capacitances(transistor[27], otas[2], 27)
+    for ota in otas:
+        ota["lag"] = bench.ota_lag(ota, caps["extraction"])
+    path = tmp_path / "params.txt"
+    bench.write_parameters(path, "tt", 27, caps, otas)
+    f0, q, _ = linear_response((GM, GM, GM), NO_LAGS, C1, C2, TAU, 0.2e-12, 0.1e-12, BENCH_LAGS)
+    instant_f0, _, _ = linear_response((GM, GM, GM), NO_LAGS, C1, C2, TAU, 0.2e-12, 0.1e-12)
+
+    values = figures(run_model(simulator, path))
+
+    assert caps["c1"] == pytest.approx(C1, rel=1e-9)
+    assert caps["c2"] == pytest.approx(C2, rel=1e-9)
+    assert caps["pole_r"] == pytest.approx(POLE_R, rel=1e-9)
+    assert caps["pole_c"] == pytest.approx(TAU / POLE_R, rel=1e-9)
+    assert [ota["lag"] for ota in otas] == pytest.approx(BENCH_LAGS, rel=1e-9)
+    assert values["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-8)
+    assert values["q"] == pytest.approx(q, rel=1e-8)
+    assert abs(f0 / instant_f0 - 1) > 0.01
