@@ -7,14 +7,15 @@
 * ------------------------------------------------------------------------------
 * Resistor mix
 * ------------------------------------------------------------------------------
-* Retune both lengths together to keep the output at 1.50 uA (tt, 27 C). More
-* high_po raises TC_ref. lhpo must stay above zero because the kit model
+* Retune both lengths together to keep the core's current, and set the output
+* (1.51 uA at tt, 27 C) with the width of the output copy xp5. More high_po
+* raises TC_ref. lhpo must stay above zero because the kit model
 * rejects l = 0. The mix is almost all generic_po, whose res-low corner is the
 * smaller one and whose larger coefficient lowers TC_ref to what the pairs
 * need, and the curvature branches set the bend.
 
-.param lhpo = 2.8902   $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K), 3 % of R
-.param lgpo = 1774.80  $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
+.param lhpo = 2.6717   $ res_high_po length in um (w = 0.69, 471 ohm/um, +514 ppm/K), 3 % of R
+.param lgpo = 1640.60  $ res_generic_po length in um (w = 2, 24.8 ohm/um, +892 ppm/K)
 
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 1:8
@@ -54,7 +55,12 @@ xrg    rm     vss           sky130_fd_pr__res_generic_po  w=2     l={lgpo}
 * PMOS mirror
 * ------------------------------------------------------------------------------
 * Gate area here sets most of the TC_ref spread under mismatch, and the output
-* copy (x5 against x4) a large share of f0's.
+* copy (x5 against x4) a large share of f0's. The output copy is 25.7 wide
+* against 28, so the tails carry 8 % less than the core. Lowering the core
+* current by the resistor instead left the core settling 1 to 2 % short at
+* 30 us at ss, 1.62 V, -40 C with res low, and still drifting at 150 us at
+* ss, 1.98 V, -40 C. pg's capacitance bars a larger mirror, which would slow
+* the start-up.
 
 xp3a   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58   $ four units a branch, 1568 um2 at 190 nA/sq
 xp3b   x3     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
@@ -64,10 +70,10 @@ xp4a   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.1
 xp4b   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
 xp4c   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
 xp4d   x4     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
-xp5a   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
-xp5b   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
-xp5c   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
-xp5d   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=28   l=14   ad=8.12   as=8.12   pd=56.58  ps=56.58
+xp5a   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=25.7 l=14   ad=7.453  as=7.453  pd=51.98  ps=51.98   $ 0.918 of a core unit
+xp5b   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=25.7 l=14   ad=7.453  as=7.453  pd=51.98  ps=51.98
+xp5c   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=25.7 l=14   ad=7.453  as=7.453  pd=51.98  ps=51.98
+xp5d   x5     pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=25.7 l=14   ad=7.453  as=7.453  pd=51.98  ps=51.98
 
 * Cascodes hold all three main drains at one voltage, so the copies do not
 * drift with the branch voltages over temperature. The drop across xrc sets
@@ -123,8 +129,8 @@ xinj   pg     su     vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=8    ad=0.1
 * Hot: one moderately inverted diode against two weak-inversion devices
 xhf    hgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ mirror's own bin, about 90 nA
 xhd    hgate  hgate  vss    vss    sky130_fd_pr__nfet_01v8  w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ near 3 uA/sq, so its VGS drifts less than a threshold
-xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=18   l=3    ad=5.22   as=5.22   pd=36.58  ps=36.58   $ sets the strength
-xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=18   l=3    ad=5.22   as=5.22   pd=36.58  ps=36.58   $ same as xhb
+xhb    nbias  hgate  hsrc   vss    sky130_fd_pr__nfet_01v8  w=16.7 l=3    ad=4.843  as=4.843  pd=33.98  ps=33.98   $ sets the strength
+xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=16.7 l=3    ad=4.843  as=4.843  pd=33.98  ps=33.98   $ same as xhb
 
 * Cold: a pfet and an nfet diode against two nfets
 * The pfet's VSG drifts about twice as fast as an nfet VGS, so the loop
@@ -133,7 +139,7 @@ xhs    hsrc   hsrc   vss    vss    sky130_fd_pr__nfet_01v8  w=18   l=3    ad=5.2
 xcf    cgate  pg     vdd    vdd    sky130_fd_pr__pfet_01v8  w=7.5  l=19   ad=2.175  as=2.175  pd=15.58  ps=15.58   $ as xhf, leaves 0.23 V at ss, 1.62 V, -40 C
 xcp    cgate  cmid   cmid   cgate  sky130_fd_pr__pfet_01v8  w=100  l=1.5  ad=29     as=29     pd=200.58 ps=200.58  $ own well, about 1.4 nA/sq to keep the stack low
 xcn    cmid   cmid   vss    vss    sky130_fd_pr__nfet_01v8  w=100  l=1.5  ad=29     as=29     pd=200.58 ps=200.58  $ same density as xcp
-xcb    nbias  cgate  csrc   vss    sky130_fd_pr__nfet_01v8  w=0.5  l=11   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ sets the strength
+xcb    nbias  cgate  csrc   vss    sky130_fd_pr__nfet_01v8  w=0.5  l=11.85   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ sets the strength
 xcs    csrc   csrc   vss    vss    sky130_fd_pr__nfet_01v8  w=6.9  l=3    ad=2.001  as=2.001  pd=14.58  ps=14.58   $ wide, so xcb keeps about 5 phi_t of VDS under nbias at -40 C
 
 * Branch wire loads
