@@ -160,7 +160,9 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
         let const.slope = (fnow - const.fprev) / (const.vp - const.vprev)
       end
     end
-    if const.slope > 0
+    * A secant step that found no change of current has no slope, so the
+    * weak-inversion slope stands in for it as it does for a positive one.
+    if const.slope > -1
       let const.slope = -1 / (const.n_slope * const.phit)
     end
     let const.vprev = const.vp
