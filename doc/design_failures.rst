@@ -208,6 +208,7 @@ block run, divided by ω, which is the node's total capacitance (9.94 pF at tt,
 27 C). The error fell to 1.16 to 1.49 %. What is left is the lag of gm1 and
 gm2, which lowers the transistor filter's −90° crossing and which the
 parameter file cannot carry. The same lag puts the model's Q 2.0 to 3.0 % low.
+The parameter file now carries each OTA's lag (note 38).
 
 19. f0 and Q following the input's level
 ========================================
@@ -410,3 +411,40 @@ A 2/12 load mirror cut its share of f0's spread by 1.9 times, but near the
 0.3 V output level it left saturation and read as a drop of gm: f0_level
 reached 3.9 to 5.0 % and the OTA's gain fell to 39.3 dB at ff_hot. A 6/9 load
 was kept.
+
+38. A third-order response read as second order
+===============================================
+
+Every bench read f0 where vout's phase crossed -90 degrees and Q as
+|H(f0)|/|H(DC)|, which equal the pole pair's f0 and Q only for a second-order
+response. The input pole near 490 kHz made the filter third order, and C1 and
+C2 (15 and 3 units of 1.25 pF) had been set on that reading, so at tt the
+reading gave 196.6 kHz and Q 0.714 while the pole pair sat at 284.7 kHz with
+Q 0.584 (extracted core). The pole's resistor also drifted with temperature,
+so the -90 degree reading hid a pair f0 that rose 2.5 % toward 125 C
+(TC_eff 163 ppm/C at tt against the 32 ppm/C read).
+
+f0 and Q are now read on the complex pole pair of a rational fit of each
+response (benches/pole_pair.py), and the model reads its own pair. C1 and C2
+are 20 and 8 pF in 1 pF units, and the pole moved to about 1.1 MHz (19 kohm,
+7 pF), which keeps the stop band at -51.2 dB at ff_hot and the pass band
+within 0.14 dB of second order at 200 kHz. The pair's own drift then needed a
+higher pair density: fingers of 1.4 um instead of 1.06, 3 % high_po, and the
+curvature branches at 16.7/3 and 0.5/11.85.
+
+Four things failed on the way. Fingers of 1.6 um flattened f0 best but left
+the tails 86 mV at ss_cold with the input at 0.5 V, and tail_hold read
+2.21 %. The settle bench's raw half crossing read 2.4 % at ss_cold, because
+the slower filter still settles from power-up by 1.5 mV at 30 us, so the bench
+now subtracts the same power-up without the step. Lowering the current by
+the reference's resistor left the core 1 to 2 % short of its final current at
+30 us at the cold crossings, so the output copy xp5 was narrowed instead. And
+the model, whose transconductances had no lag, sat 1.7 to 2.2 % below the
+transistors' pair, so each OTA's lag from the block run now enters the
+model's capacitance matrix as a transcapacitance (0.03 % left).
+
+f0's spread under mismatch reads 0.755 % on the pair against 0.557 % at the
+-90 degree point, because that point moved less than gm. Three attempts to
+bring it under the 0.7 % of f0_sigma broke the reference's start-up (record
+Mismatch at the extreme corners, section 5).
+

@@ -12,10 +12,9 @@ the corners and drawing the core, made by reading the landed netlists, benches
 and the sign-off command's documentation (R10 to R14), and from a review of
 the first release with runs on its extracted core and of the revised plan
 (R15 to R21), and from a review of the vin-referenced release with runs on its
-extracted core and of the plan for the next revisions (R22 to R31). The table
-below gives
-each finding that held, its severity, the fix and the test or run that covers
-it.
+extracted core and of the plan for the next revisions (R22 to R31), and from a
+fit of the fourth revision's response (R32). The table below gives each
+finding that held, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +308,12 @@ it.
        only once the bias chain runs.
      - ``settle_f0`` at every corner and at the crossings, with each
        well's forward bias printed at 30 µs and settled.
+   * - R32
+     - The input pole made the filter third order, so the -90° reading hid a
+       pole pair at 284 kHz with Q 0.58.
+     - critical
+     - f0 and Q read on a fitted pole pair. C1 20 pF, C2 8 pF, pole 1.1 MHz.
+     - the f0 benches and the model bench
 
 The second review's case S3 (no level matches the reference) did not hold for
 this kit. The measured coefficient that holds gm flat runs from about 800 to

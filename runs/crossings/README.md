@@ -87,6 +87,8 @@ The pre-charge releases the wells 21.8 and 23.6 µs after the start of the ramp 
 
 ## 6. Fourth revision as built
 
+The f0, Q and TC_eff figures of this section were read where vout's phase crosses −90°, which is not the pole pair's f0 and Q of the filter that was then third order. Section 7 gives the pole pair of the design as built now.
+
 The design as built (bias chain sized for f0's spread, curvature branches, well pre-charge, 76 kΩ input pole) was run once at seven crossings on 2026-12-24, on the extracted core (`ota` and `bias_mirror` from their layouts, the rest schematic), with
 
 ```
@@ -108,3 +110,27 @@ for the benches ac, drive, ref, startup, settle, levels and headroom. The config
 Every block starts and works at every crossing, and the bias error 30 µs after the ramp stays at 0.24 % or less. f0 stays inside the f0 range at every crossing and at both driver and load ends: at ss, 1.62 V, −40 °C with res and cap low it peaks at 258.5 kHz in the ac bench and at 259.5 kHz with a stiff driver and 2.00 pF, against 261.4 kHz in the third revision. TC_eff stays under the specification's 400 ppm/°C everywhere.
 
 The skewed process corners are the weak point of the curvature correction. The cold branch follows the pfet against the nfet, so at sf it overcorrects the cold end (f0 at −40 °C 3.7 % below 27 °C, TC_eff 306.9 ppm/°C) and at fs it undercorrects it (198.5 ppm/°C). There the reference's coefficient (2393 ppm/K at sf) and bend (−7.39 ppm/K² at sf, −3.22 at fs) leave the windows of the project rows `tc_ref` and `ref_bend`, which hold them at the locked corners. These misses are listed in `signoff/pending`. The passive crossings read 148 to 164 ppm/°C, because the slope that holds gm flat moves with the resistor corner and neither the mix nor the branches follow it (design failure notes, section 32).
+
+## 7. Pole pair at f0
+
+The design with f0 and Q read on the complex pole pair (C1 20 pF, C2 8 pF, input pole near 1.1 MHz, pairs of 8.2/1.4, reference output copy at 25.7/14) was run once at the seven crossings on 2026-12-24, on the extracted core, with
+
+```
+signoff sim runs/crossings/crossings.toml BENCH -j 4 --out DIR
+```
+
+for the benches ac, drive, ref, startup, settle, levels and headroom. The configuration's ac, drive and levels benches read f0 and Q with the same post step as the sign-off configuration. A range runs over the swept temperatures, and the drive figures over both driver and load ends.
+
+| Crossing | f0, ac (kHz) | f0, drive (kHz) | TC_eff (ppm/°C) | Q | settle_f0 (%) | tail_hold (%) | f0_level (%) | tail VSD at 0.5 V (mV) | tc_ref (ppm/K) | ref bend (ppm/K²) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, −40 °C | 194.1 to 197.9 | 193.6 to 197.9 | 117.8 | 0.730 to 0.731 | −0.52 | 2.12 | 1.92 | 88.5 | 2000 | −5.38 |
+| ss, 1.98 V, −40 °C | 194.3 to 198.0 | 193.8 to 198.0 | 115.6 | 0.730 to 0.731 | −0.21 | 0.18 | 0.30 | 447.5 | 1999 | −5.45 |
+| ff, 1.62 V, 125 °C | 196.8 to 198.9 | 196.3 to 198.8 | 64.5 | 0.730 to 0.731 | −0.14 | 1.22 | 1.02 | 336.7 | 2078 | −6.37 |
+| ss, 1.62 V, −40 °C, res and cap low | 248.7 to 257.0 | 248.1 to 257.0 | 200.4 | 0.745 to 0.747 | −0.56 | 2.57 | 2.35 | 82.5 | 1976 | −5.22 |
+| ff, 1.98 V, 125 °C, res and cap high | 150.9 to 156.0 | 150.6 to 156.0 | 199.5 | 0.717 to 0.718 | −0.07 | 0.17 | 0.25 | 706.5 | 2107 | −6.73 |
+| sf, 1.8 V | 180.9 to 194.7 | 180.4 to 194.6 | 440.0 | 0.729 to 0.731 | −0.43 | 0.31 | 0.26 | 361.0 | 2315 | −8.76 |
+| fs, 1.8 V | 198.4 to 207.6 | 197.9 to 207.6 | 279.8 | 0.730 to 0.731 | −0.31 | 0.23 | 0.30 | 441.8 | 1900 | −3.95 |
+
+Every block starts and works at every crossing: the reference runs in its own bench at each, and the bias error 30 µs after the ramp stays at 0.18 % or less. f0 stays inside the f0 range at every crossing and at both driver and load ends, with its highest value of 257.0 kHz at ss, 1.62 V, −40 °C with res and cap low.
+
+Three crossings miss a row. At ss, 1.62 V, −40 °C the tails lose 2.12 % of their current with the input held at 0.5 V, and with res and cap low 2.57 %, against the 2 % of `tail_hold`, and f0 moves 2.35 % there against the 2 % of `f0_level`. The longer pair fingers take about 15 mV of the tails' headroom that the 1.06 um fingers left (section 6: 1.44 and 1.70 %). At sf, TC_eff of the pole pair is 440.0 ppm/°C, above the specification's 400, because the cold curvature branch follows the pfet against the nfet and overcorrects the cold end (f0 at −40 °C 5.1 % below 27 °C), and the reference's coefficient and bend leave the windows of `tc_ref` and `ref_bend` at sf and fs. These misses are listed in `signoff/pending`.

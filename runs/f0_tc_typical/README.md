@@ -13,3 +13,15 @@ The table gives the figures of the sign-off run of 2026-12-24 (`.ci/run` on a cl
 | ff_hot | 253.28 | 252.22 to 254.69 | 59.0 | +0.56 % |
 
 The stretch row is met at tt, and TC_eff under mismatch reads 62.5 ppm/°C as \|mean\| + 3σ over the 30 seeds at tt.
+
+## Pole pair
+
+The figures above were read where vout's phase crosses −90°, which is not the pole pair's f0 of the filter that was then third order. On the pole pair that design read 163.1 ppm/°C at tt. The design as built now (C1 20 pF, C2 8 pF, input pole near 1.1 MHz, pairs of 8.2/1.4, 3 % high_po, hot branch 16.7/3, cold branch 0.5/11.85, reference output copy 25.7/14) reads the figures below on the pole pair (`signoff sim signoff/hopsack_biquad.toml ac --corner tt,ss_cold,ff_hot -j 3`, 2026-12-24, extracted core).
+
+| Corner | f0 at 27 °C (kHz) | f0 range (kHz) | TC_eff (ppm/°C) |
+|---|---|---|---|
+| tt | 195.69 | 195.69 to 197.67 | 61.1 |
+| ss_cold | 150.56 | 150.56 to 152.74 | 87.8 |
+| ff_hot | 254.03 | 254.03 to 256.33 | 54.9 |
+
+The stretch row is met at tt. With the mismatch of the 30 seeds at tt, TC_eff reads 97.0 ppm/°C as \|mean\| + 3σ.

@@ -130,3 +130,44 @@ on 2026-12-24. The table gives the figures of the 30 samples at each corner, tak
 | ff_hot | 252.95 | 0.540 | 6.06 | 0.89 | 55.2 | 116.0 |
 
 The highest f0 of any sample and temperature at ff_hot is 258.15 kHz, under the 260 kHz of the f0 range, against 267.35 kHz in the third revision. The lowest f0 at 27 C at tt is 194.28 kHz, inside the nominal window.
+
+## 5. f0 on the pole pair
+
+The match bench now reads f0 on the complex pole pair of vout/vin, by the same rational fit as the ac bench. The -90° point of the third revision moved less than gm, because the input pole's phase at f0 did not scale with gm. The same 30 seeds of the fourth revision as built read 0.708 % on the pole pair against 0.557 % at the -90° point (`signoff sim signoff/hopsack_biquad.toml match --corner tt --samples 30 -j 4`, 2026-12-24, extracted core).
+
+### 5.1 Design as built
+
+The design as built (C1 20 pF, C2 8 pF, the input pole near 1.1 MHz, pairs of 8.2/1.4, the output copy of the reference at 25.7/14) was run with `signoff sim signoff/hopsack_biquad.toml match --corner tt,ss_cold,ff_hot -j 3` on 2026-12-24. The table gives the figures of the 30 samples at each corner, extracted core.
+
+| Corner | f0 at 27 C, range of the samples (kHz) | f0 sigma/mean (%) | Offset, \|mean\| + 3 sigma (mV) | Q sigma/mean (%) | TC_eff, \|mean\| + 3 sigma (ppm/C) |
+|---|---|---|---|---|---|
+| tt | 191.87 to 198.79 | 0.755 | 3.84 | 0.63 | 97.0 |
+| ss_cold | 147.58 to 152.98 | 0.778 | 4.00 | 0.64 | 131.6 |
+| ff_hot | 249.11 to 257.98 | 0.735 | 3.68 | 0.62 | 110.9 |
+
+The highest f0 of any sample and temperature at ff_hot is 262.06 kHz, above the 260 kHz of the f0 range, and the lowest f0 at 27 C at tt is 191.87 kHz, below the nominal window. The row `f0_sigma` (at most 0.7 %) is not met and is listed in `signoff/pending`.
+
+### 5.2 Ranking and attempts
+
+The groups were ranked as in section 4.1, on a scratch copy of the same design before the output copy moved to 25.7/14, with the schematic of every block (`--schematic`), 30 seeds at tt. The design read 0.734 % there.
+
+| Group | Share of f0's sigma/mean (%) |
+|---|---|
+| ptat_ref, every device | 0.595 |
+| of which the PMOS mirror and its cascodes | 0.522 |
+| of which the reference pair and its cascodes | 0.370 |
+| of which the resistors | 0.236 |
+| of which the output diode | 0.146 |
+| of which the curvature branches | 0.061 |
+| ota, the three instances | 0.339 |
+| bias_mirror | 0.265 |
+
+Three attempts on the reference, the largest group, were each run on the same scratch copy with the 30 seeds at tt on the extracted core (0.764 % unchanged), with the startup and ref benches at the three corners (`signoff sim signoff/hopsack_biquad.toml BENCH --corner tt,ss_cold,ff_hot -j 3`), on 2026-12-24.
+
+| Attempt | Change | f0 sigma/mean (%) | Outcome |
+|---|---|---|---|
+| 1 | PMOS mirror units 40/20 (twice the area at the same W/L), reference pair units 49.5/7.92 (twice the area) | 0.624 | bias_startup 16.4 % at ss_cold, and the reference does not settle in its running state in the ref bench |
+| 2 | PMOS mirror units 20/20 (same area, twice the density), reference pair 49.5/7.92 | 0.676 | ref_bend -15.0 ppm/K2 at ff_hot, and the reference does not settle in its running state |
+| 3 | reference pair units 70/11.2 (four times the area), mirror unchanged | 0.685 | bias_startup 12.0 % at ss_cold, and the reference does not settle in its running state |
+
+The reference pair at twice the area alone read 0.713 %, with the generic_po also at four times its area 0.726 %, and the high_po segment at 2 um width 0.774 %, so neither resistor is a large term. Every change that took f0 under the row added gate capacitance on pg or n1, which slows the reference's start-up past the 20 µs of `bias_startup`. The row stays unmet with 0.755 % until the reference's start-up can carry a larger mirror.
