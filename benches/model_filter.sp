@@ -52,8 +52,8 @@ foreach celsius -40 -20 0 27 45 65 85 105 125
   wrdata response_{$celsius}.txt real(v(vout)) imag(v(vout))
 
   * The extraction frequency is the -90 degree point of vout against vinf,
-  * which leaves the input pole out and so lies near the pair's f0. vout
-  * against vin crosses -90 degrees far below it.
+  * which leaves the input pole out and so lies near the pair's f0 (189 kHz
+  * against 196 kHz at tt, 27 C).
   let shift = cph(v(vout)) - cph(v(xdut.vinf))
   meas ac fext when shift=-1.5707963 cross=1
   echo "filter $celsius $&fext"
