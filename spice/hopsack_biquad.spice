@@ -11,7 +11,7 @@
 xref   vdd vss nbias                 ptat_ref
 xbias  vdd vss vcm nbias pbias wellr  bias_mirror
 
-* input pole near 2 MHz, all three vin inputs on its output
+* input pole near 1 MHz, all three vin inputs on its output
 xpole  vss vin vinf  input_pole
 
 * integrators and damping
