@@ -286,16 +286,16 @@ are those of the complex pole pair (section 1.1). The model rows come from the
      - Status
    * - f0 at tt, 27 C
      - 194 to 206 kHz
-     - 195.69 kHz
-     - met (section 14.1)
+     - 195.69 kHz (nominal part, ±3σ 191.3 to 200.1 kHz)
+     - met on the nominal part (section 14.1)
    * - Q at tt, 27 C
      - 0.672 to 0.742
      - 0.730
      - met
    * - f0 over corners and temperature
      - 140 to 260 kHz
-     - 150.56 to 256.33 kHz
-     - met (section 14.1)
+     - 150.56 to 256.33 kHz (nominal part, +3σ 262.0 kHz at ff_hot)
+     - met on the nominal part (section 14.1)
    * - Q over corners and temperature
      - 0.64 to 0.78
      - 0.717 to 0.746
@@ -840,7 +840,7 @@ and the σ of each corner, together with the range of the 30 samples.
      - 249.1 to 258.0
 
 Neither window holds at ±3σ. A −3σ part at tt sits 1.4 % below the 194 kHz
-of the nominal window, and a +3σ part at ff_hot and -40 C reaches 262.0 kHz,
+of the nominal window, 1.6 % below (190.8 kHz) at the 1 kΩ, 2.05 pF end, and a +3σ part at ff_hot and -40 C reaches 262.0 kHz,
 above the 260 kHz of the f0 range. Of the 30 samples, one at tt reads
 191.9 kHz at 27 C, and the highest at ff_hot reads 262.06 kHz over
 temperature.

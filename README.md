@@ -51,9 +51,9 @@ The table below gives the locked rows of the specification, with f0, Q and TC_ef
 
 | Figure | Limit | Result (extracted core) | Status |
 |---|---|---|---|
-| f0 at tt, 27 °C | 194 to 206 kHz | 195.69 kHz | met |
+| f0 at tt, 27 °C | 194 to 206 kHz | 195.69 kHz (nominal part; ±3σ 191.3 to 200.1 kHz) | met on the nominal part |
 | Q at tt, 27 °C | 0.672 to 0.742 | 0.730 | met |
-| f0 over corners and temperature | 140 to 260 kHz | 150.56 to 256.33 kHz | met |
+| f0 over corners and temperature | 140 to 260 kHz | 150.56 to 256.33 kHz (nominal part; +3σ 262.0 kHz at ff_hot) | met on the nominal part |
 | Q over corners and temperature | 0.64 to 0.78 | 0.717 to 0.746 | met |
 | f0 TC_eff, every corner | ≤ 400 ppm/°C | 61.1 (tt), 87.8 (ss_cold), 54.9 (ff_hot) | met |
 | f0 TC_eff at tt (stretch) | ≤ 100 ppm/°C | 61.1 ppm/°C | met |
@@ -100,7 +100,7 @@ The project's own rows are listed below. They come from the same run, and the ro
 
 Two planted faults of the filter are patches applied by the sign-off command to a copy of the project, and a third belongs to the `ota` configuration. The run of 2026-12-24 caught all three. `no_startup` wires the reference's start-up injector off and fails `bias_startup` at every corner. `ref_resistor_short` makes the reference's generic_po segment 15 % short in its schematic, so the model, fed from the block runs, puts f0 at tt at 230.4 kHz, outside its nominal window. `ota_drain_contacts` leaves out the contact column of one drain strip of the OTA's pair, so that finger's drain is open and LVS of `ota` fails.
 
-With its mismatch spread (σ/mean 0.755 % at tt), f0 at tt and 27 °C spans 191.3 to 200.1 kHz as the nominal ±3σ (the 30 samples: 191.9 to 198.8 kHz), so a −3σ part falls 1.4 % below the nominal window. At ff_hot, with σ/mean 0.735 %, the highest f0 at ±3σ is 256.33 kHz × (1 + 3 × 0.735 %) = 262.0 kHz, above the 260 kHz of the f0 range, and the highest of the 30 samples reads 262.06 kHz. The figures of the extreme corners come from a 30-sample run outside CI (`runs/mismatch`, section 5.1).
+With its mismatch spread (σ/mean 0.755 % at tt), f0 at tt and 27 °C spans 191.3 to 200.1 kHz as the nominal ±3σ (the 30 samples: 191.9 to 198.8 kHz), so a −3σ part falls 1.4 % below the nominal window, and at the 1 kΩ, 2.05 pF end (195.21 kHz nominal) it reads 190.8 kHz, 1.6 % below. At ff_hot, with σ/mean 0.735 %, the highest f0 at ±3σ is 256.33 kHz × (1 + 3 × 0.735 %) = 262.0 kHz, above the 260 kHz of the f0 range, and the highest of the 30 samples reads 262.06 kHz. The figures of the extreme corners come from a 30-sample run outside CI (`runs/mismatch`, section 5.1).
 
 A 200 mVpp interferer shifts vout's average by −0.318, −0.503 and −0.397 mV at 1 MHz and by −0.057 to −0.108 mV at 10 MHz (`interferer_dc_mv`, tt, ss_cold and ff_hot, printed by the same `.ci/run`). That figure has no row. The output noise at tt is 48.3 µVrms from 10 Hz to 200 kHz (`signoff sim signoff/hopsack_biquad.toml noise --corner tt` of 2026-12-24, extracted core).
 
